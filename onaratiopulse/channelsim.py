@@ -5,7 +5,7 @@
 
 from . import pulserate, spicerun
 
-F0 = 20e3                  # rate at ratio 1 and trim code 15, Hz
+F0 = 20e3                  # Iref / (C_int * dV) at ratio 1, Hz
 PERIODS = 2                # whole periods measured in every run
 SKIP = 0                   # the run starts at its DC point with CINT at VREF
 MAX_STEP = 200e-9
@@ -25,8 +25,8 @@ def ideal_rate(ratio):
 
 
 def trim_gain(code):
-    """Nominal I1 / Iref of a trim code."""
-    return 0.82 + 0.012 * code
+    """Nominal I1 / Iref of a trim code: 58 fixed units and the code's units over 70 reference units."""
+    return (58 + code) / 70
 
 
 def stop_time(ratio, code, margin=0.8):

@@ -14,14 +14,4 @@ XMIRB   PDB IB VCN VDD VSS                                           pd_mirror
 * translinear loop and output mirror
 XLOOP   SUM IB IA CINT VREF VDD VSS VCN VBP                          tl_loop
 
-* estimated wire loads, until the core is drawn
-XWSUM   SUM   VSS  cparasitic c=10f
-XWIA    IA    VSS  cparasitic c=10f
-XWIB    IB    VSS  cparasitic c=10f
-XWVGI   VGI   VSS  cparasitic c=15f
-XWVCN   VCN   VSS  cparasitic c=25f
-XWVBP   VBP   VDD  cparasitic c=10f
-XWPDA   PDA   VSS  cparasitic c=10f
-XWPDB   PDB   VSS  cparasitic c=10f
-XWIREF  IREF  VSS  cparasitic c=10f
 .ends core
