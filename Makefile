@@ -1,12 +1,14 @@
 # ------------------------------------------------------------------------------
 # Makefile             onaratiopulse build, run and test targets
 # ------------------------------------------------------------------------------
-PYTHON  ?= python3
-SIGNOFF ?= signoff
-CONFIGS := signoff/onaratiopulse.toml signoff/core.toml
+PYTHON     ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python
+SIGNOFF    ?= signoff
+CONFIGS    := signoff/onaratiopulse.toml signoff/core.toml
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup run test pytest signoff pending review-r1 review-r2 review-r3 clean
+.PHONY: setup run test pytest signoff pending layout extract mismatch-corners \
+        review-r1 review-r2 review-r3 clean
 
 # ------------------------------------------------------------------------------
 # set-up
@@ -18,15 +20,31 @@ build/.setup:
 	mkdir -p build && touch $@
 
 # ------------------------------------------------------------------------------
+# drawn core: GDS from the script, then the merged extraction that the channel
+# configuration simulates
+# ------------------------------------------------------------------------------
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py
+	$(PYTHON_EXE) layout/core.py
+
+extract: build/extracted/core_merged.spice
+
+build/extracted/core_merged.spice: build/layout/core.gds spice/core.spice spice/pd_mirror.spice \
+                                   spice/tl_loop.spice spice/trim_dac.spice spice/bias.spice
+	$(SIGNOFF) extract signoff/core.toml core
+	$(PYTHON) -m onaratiopulse.extraction build/extracted/core.spice $@
+
+# ------------------------------------------------------------------------------
 # main job: the channel at typical, rate against ratio
 # ------------------------------------------------------------------------------
-run: setup
+run: setup extract
 	$(SIGNOFF) sim signoff/onaratiopulse.toml function --corner tt
 
 # ------------------------------------------------------------------------------
 # tests: sign-off of every configuration, open items, unit tests
 # ------------------------------------------------------------------------------
-test: setup
+test: setup extract
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    echo "==== signoff run $$config"; \
@@ -40,6 +58,13 @@ test: setup
 pending:
 	@echo "==== open items (signoff/pending)"
 	@cat signoff/pending
+
+# ------------------------------------------------------------------------------
+# records too long for CI: 30 seeded mismatch samples at both cap corners
+# ------------------------------------------------------------------------------
+mismatch-corners: setup extract
+	$(SIGNOFF) sim signoff/onaratiopulse.toml mismatch --corner ss_cold --samples 30 --out build/mismatch_ss_cold
+	$(SIGNOFF) sim signoff/onaratiopulse.toml mismatch --corner ff_hot --samples 30 --out build/mismatch_ff_hot
 
 # ------------------------------------------------------------------------------
 # design-review runs

@@ -60,10 +60,10 @@ wrdata {record} v(pulse)
 """
 
 
-def channel_rate(ratio, ib, code, name, temp=None):
+def channel_rate(ratio, ib, code, name, temp=None, schematic_core=False):
     """Mean rate of one transient over PERIODS whole periods."""
     record = f"{name}.pulse"
-    spicerun.simulate(name, channel_deck(ratio, ib, code, record, temp))
+    spicerun.simulate(name, channel_deck(ratio, ib, code, record, temp), schematic_core=schematic_core)
     return pulserate.record_rate(spicerun.run_folder() / record, PERIODS, SKIP)
 
 
@@ -79,7 +79,7 @@ def relative_error(rate, ratio):
     return rate / ideal_rate(ratio) - 1
 
 
-def trim_search(name="trim", ratio=1, ib=10e-9, temp=None):
+def trim_search(name="trim", ratio=1, ib=10e-9, temp=None, schematic_core=False):
     """Five runs: codes 0 and 31, the interpolated code and its two neighbours.
 
     Returns the chosen code, the rate at every simulated code, and whether the
@@ -90,7 +90,7 @@ def trim_search(name="trim", ratio=1, ib=10e-9, temp=None):
 
     def at(code):
         if code not in rates:
-            rates[code] = channel_rate(ratio, ib, code, f"{name}_code{code}", temp)
+            rates[code] = channel_rate(ratio, ib, code, f"{name}_code{code}", temp, schematic_core)
         return rates[code]
 
     low, high = at(0), at(31)

@@ -6,7 +6,9 @@
 signoff hands a command bench the corner's model header and the cells'
 netlist through SIGNOFF_HEADER and SIGNOFF_NETLIST, and a run folder through
 SIGNOFF_DIR.  The levels above the listed cells (core, channel) are read from
-spice/ unless the netlist already defines them.
+spice/ unless the netlist already defines them.  Once the core is drawn, the
+netlist holds its extraction; a bench that must run on the schematic core
+swaps in the core's schematic files.
 """
 
 import os
@@ -18,6 +20,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ("core", "channel")
+CORE_SCHEMATIC = ("pd_mirror", "tl_loop", "trim_dac", "bias", "core")
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                      r"no such vector|^\s*\w+\s*=\s*failed\b|measure .* failed")
 
@@ -44,16 +47,47 @@ def corner():
             "vref": float(environment("SIGNOFF_VREF")), "seed": os.environ.get("SIGNOFF_SEED", "")}
 
 
-def netlist_text():
-    """The cells' netlist with core and channel added where it lacks them."""
+def without_subcircuits(text, names):
+    """The netlist text with every .subckt of the given names left out."""
+    names = {name.lower() for name in names}
+    kept, depth, skipping = [], 0, False
+    for line in text.split("\n"):
+        words = line.split()
+        first = words[0].lower() if words else ""
+        if first == ".subckt":
+            depth += 1
+            if depth == 1 and len(words) > 1 and words[1].lower() in names:
+                skipping = True
+        if not skipping:
+            kept.append(line)
+        if first == ".ends":
+            if depth == 0:
+                raise SimulationError("the netlist has an .ends without its .subckt")
+            depth -= 1
+            if depth == 0:
+                skipping = False
+    if depth:
+        raise SimulationError("the netlist has a .subckt without its .ends")
+    return "\n".join(kept)
+
+
+def netlist_text(schematic_core=False):
+    """The cells' netlist with core and channel added where it lacks them.
+
+    With schematic_core, the core and its blocks come from spice/ whatever the
+    netlist holds.
+    """
     text = Path(environment("SIGNOFF_NETLIST")).read_text()
+    if schematic_core:
+        text = without_subcircuits(text, CORE_SCHEMATIC)
+        text += "".join("\n" + (ROOT / "spice" / f"{block}.spice").read_text() for block in CORE_SCHEMATIC)
     for level in LEVELS:
         if not re.search(rf"(?im)^\.subckt\s+{level}\s", text):
             text += "\n" + (ROOT / "spice" / f"{level}.spice").read_text()
     return text
 
 
-def simulate(name, body, netlist=None):
+def simulate(name, body, netlist=None, schematic_core=False):
     """Run one deck in the run folder and return its log. Any failure raises.
 
     netlist is the path of a changed netlist to use in place of the cells'.
@@ -62,7 +96,7 @@ def simulate(name, body, netlist=None):
     deck = folder / f"{name}.sp"
     if netlist is None:
         netlist = folder / "levels.spice"
-        netlist.write_text(netlist_text())
+        netlist.write_text(netlist_text(schematic_core))
     lines = [f"* {name}", f'.include "{environment("SIGNOFF_HEADER")}"', f'.include "{netlist}"', body, ".end", ""]
     deck.write_text("\n".join(lines))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdin=subprocess.DEVNULL,
