@@ -1,12 +1,13 @@
 # ------------------------------------------------------------------------------
 # Makefile             onaratiopulse build, run and test targets
 # ------------------------------------------------------------------------------
-PYTHON  ?= python3
-SIGNOFF ?= signoff
+PYTHON     ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python
+SIGNOFF    ?= signoff
 CONFIGS := signoff/onaratiopulse.toml signoff/core.toml
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup run test pytest signoff pending review-r1 review-r2 review-r3 clean
+.PHONY: setup layout run test pytest signoff pending review-r1 review-r2 review-r3 clean
 
 # ------------------------------------------------------------------------------
 # set-up
@@ -18,6 +19,15 @@ build/.setup:
 	mkdir -p build && touch $@
 
 # ------------------------------------------------------------------------------
+# layout: the drawn core, built from its script
+# ------------------------------------------------------------------------------
+layout: build/layout/core.gds
+
+# Bytecode stays out of the kit's tree.
+build/layout/core.gds: layout/core.py
+	PYTHONDONTWRITEBYTECODE=1 $(PYTHON_EXE) layout/core.py
+
+# ------------------------------------------------------------------------------
 # main job: the channel at typical, rate against ratio
 # ------------------------------------------------------------------------------
 run: setup
@@ -26,7 +36,7 @@ run: setup
 # ------------------------------------------------------------------------------
 # tests: sign-off of every configuration, open items, unit tests
 # ------------------------------------------------------------------------------
-test: setup
+test: setup layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    echo "==== signoff run $$config"; \
