@@ -1,0 +1,40 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# plot_core.py         Writes doc/core_layout.png from the core's GDS
+# ------------------------------------------------------------------------------
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import klayout.lay as lay
+
+ROOT = Path(__file__).resolve().parent.parent
+GDS = ROOT / "build" / "layout" / "core.gds"
+PNG = ROOT / "doc" / "core_layout.png"
+STYLE = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
+WIDTH, HEIGHT = 1400, 660
+
+# Layers shown. Cuts and implants would only blur the picture.
+SHOWN = [(31, 0), (1, 0), (14, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (36, 0), (126, 0)]
+
+
+def main():
+    if not GDS.exists():
+        sys.exit(f"{GDS.relative_to(ROOT)} is missing: run make layout first")
+    view = lay.LayoutView()
+    view.load_layout(str(GDS), True)
+    view.load_layer_props(str(STYLE))
+    for layer in view.each_layer():
+        layer.visible = (layer.source_layer, layer.source_datatype) in SHOWN
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.zoom_box(view.cellview(0).cell.dbbox().enlarged(4.0, 4.0))
+    view.save_image(str(PNG), WIDTH, HEIGHT)
+    print(f"wrote {PNG.relative_to(ROOT)}, {PNG.stat().st_size // 1024} kB")
+
+
+if __name__ == "__main__":
+    main()
