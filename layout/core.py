@@ -20,8 +20,8 @@ OUTPUT = ROOT / "build" / "layout" / "core.gds"
 # ==============================================================================
 # Sizes in um as in the schematic, w summed over all units. A device named on
 # several rows of its column is split into that many equal fingers, which LVS
-# merges back. left is the terminal wired to the strap region on the left, the
-# other goes right; gate is the side its bar runs to.
+# merges back. left is the terminal wired to the strap region on the left, and
+# the other goes right. gate is the side its bar runs to.
 
 #           name   model  w      l      d       g       s       left  gate
 MIRROR = """
@@ -84,7 +84,7 @@ BIAS = """
             XFL    nmos   16     1      VGI     VSS     VSS     s     L
 """
 
-# Translinear quad: drain and gate of each device, rows of fingers
+# Translinear quad, drain and gate of each device, rows of fingers
 QUAD = {"M1": ("SUM", "P"), "M2": ("IB", "Q"), "M3": ("IA", "Q"), "M4": ("OUTIN", "P")}
 QUAD_W, QUAD_L = 10.0, 1.5
 QUAD_TOP = "M1 M2 M2 M1 M1 M2 M2 M1"       # on S1
@@ -157,9 +157,9 @@ BIAS_PLAN = [
 # Channel
 # ==============================================================================
 # Metal3 lanes between the DAC and the device groups, bottom to top. Straps
-# drop onto them from above; the DAC, the bias group and the capacitors rise
-# onto them from below. Nets that share a lane lie apart along it. S1 is VREF
-# on a lane of its own, which meets the VREF lane at the pin only.
+# drop onto them from above, and the DAC, the bias group and the capacitors
+# rise onto them from below. Nets that share a lane lie apart along it. S1 is
+# VREF on a lane of its own, which meets the VREF lane at the pin only.
 
 #           nets                 width  port
 LANES = """
@@ -321,7 +321,7 @@ class Finger:
         return line
 
     def strip_pad(self, x, at_top):
-        """Metal1 landing for a via at one end of a strip; returns its y."""
+        """Metal1 landing for a via at one end of a strip, and its y."""
         y = self.top - 0.19 if at_top else self.y + 0.19
         box("Metal1", x - 0.15, y - 0.19, x + 0.15, y + 0.19)
         return y
@@ -398,7 +398,7 @@ def column_rows(rows, devices, counts):
 
 
 def lay_out(plan, table, x0, rename):
-    """Regions and columns from x0 on; also the group's width and height."""
+    """Regions and columns from x0 on, and the group's width and height."""
     devices = parse(table)
     counts = finger_counts(plan)
     items, x, height = [], x0, 0.0
@@ -419,7 +419,7 @@ def lay_out(plan, table, x0, rename):
 
 
 def build_group(plan, table, x0, y0, rename=lambda net: net, below=None):
-    """Draws a group with its foot at y0; returns its width and height.
+    """Draws a group with its foot at y0, and returns its width and height.
 
     The straps of a group below the channel rise from y = below on Metal4,
     clear of the straps that come down from above."""
@@ -587,7 +587,7 @@ def draw_quad(x0, y0, region):
 # Trim DAC unit array
 # ==============================================================================
 def draw_dac(x0, y0):
-    """Unit column, branch straps, cascode column and drain straps; returns the width and height."""
+    """Unit column, branch straps, cascode column and drain straps, and the array's width and height."""
     unit_w, unit_l = DAC_UNIT
     cascode_w, cascode_l = DAC_CASCODE
     unit_x = x0 + 1.6
@@ -615,7 +615,7 @@ def draw_dac(x0, y0):
 
     # gate sheets with contact bars at both ends
     # The dummies sit under the same sheet, so their sources and drains go to
-    # the gate's bar as well: shorted that way they carry no current.
+    # its bar as well. Shorted that way, they carry no current.
     for column_x, (w, l), offset in ((unit_x, DAC_UNIT, 0.34), (cascode_x, DAC_CASCODE, 0.37)):
         start = column_x + offset
         box("GatPoly", start, low - 0.37, start + l, high + 0.3 + 0.37)
@@ -653,7 +653,7 @@ def draw_dac(x0, y0):
 # Capacitor row
 # ==============================================================================
 def draw_caps(x0, y0):
-    """Bottom-aligned MIM capacitors; returns the row's height."""
+    """Bottom-aligned MIM capacitors, and the row's height."""
     x, plate, tallest = x0, y0 + 0.6, 0.0
     joined = []
     for line in CAPS.strip().splitlines():
