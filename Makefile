@@ -25,8 +25,9 @@ build/.setup:
 # ------------------------------------------------------------------------------
 layout: build/layout/core.gds
 
+# Bytecode stays out of the kit's tree.
 build/layout/core.gds: layout/core.py
-	$(PYTHON_EXE) layout/core.py
+	PYTHONDONTWRITEBYTECODE=1 $(PYTHON_EXE) layout/core.py
 
 extract: build/extracted/core_merged.spice
 
