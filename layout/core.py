@@ -75,8 +75,8 @@ BIAS = """
             XSD    nmos   1      80     SB      SB      VSS     s     R
             XFS    nmos   0.3    60     VGI     VCN     VSS     s     L
             XFD    nmos   16     20     VGI     VGI     VSS     s     R
-            XNB    nmos   3.25   4      VBP     VGI     VSS     s     R
-            XIS    nmos   2.8    4      NI      VGI     VSS     s     R
+            XNB    nmos   3.0    4      VBP     VGI     VSS     s     R
+            XIS    nmos   2.55   4      NI      VGI     VSS     s     R
             XV2    nmos   10     40     VCN     VCN     NV      d     L
             XIC    nmos   10     40     IBS     VCN     NI      d     L
             XSH    nmos   1      2      S2      XB      SB      d     L
@@ -90,10 +90,33 @@ QUAD_W, QUAD_L = 10.0, 1.5
 QUAD_TOP = "M1 M2 M2 M1 M1 M2 M2 M1"       # on S1
 QUAD_BOTTOM = "M3 M4 M4 M3 M3 M4 M4 M3"    # on S2
 
-# Trim DAC units, bottom to top, one letter a unit: R reference, F fixed, 0 to
-# 4 the bits. The string reads the same both ways, so every branch is centred.
-DAC_UNITS = ("RFRF4RFRFR3FRRF4RFRFRFR4FR2RF3RFRFR4FRFRRF4RFRFR3FRFR4RF1RFRFRFR4RF2RFR3FRFR4FR0"
-             "RF4RFRF3RFR2FR4RFRFRFR1FR4RFRF3RFRFR4FRRFRF4RFRFR3FR2RF4RFRFRFR4FRRF3RFRFR4FRFR")
+# Trim DAC units per branch: R reference, F fixed, 0 to 4 the bits
+DAC_COUNTS = {"R": 64, "F": 52, "4": 16, "3": 8, "2": 4, "1": 2, "0": 1}
+
+
+def dac_order(counts):
+    """Units bottom to top, one letter a unit, reading the same both ways.
+
+    The odd branch (bit 0) takes the centre. Each half is filled by taking at
+    every row the branch furthest behind its even share, so every branch is
+    spread along the column and centred on its middle row.
+    """
+    odd = [letter for letter, count in counts.items() if count % 2]
+    if len(odd) != 1:
+        raise ValueError(f"exactly one branch may have an odd count, not {odd}")
+    half = {letter: count // 2 for letter, count in counts.items()}
+    rows, placed = sum(half.values()), dict.fromkeys(counts, 0)
+    order = []
+    for row in range(rows):
+        letter = max(half, key=lambda name: (half[name] * (row + 1) / rows - placed[name], half[name]))
+        placed[letter] += 1
+        order.append(letter)
+    if placed != half:
+        raise ValueError(f"unit order came out as {placed}, not {half}")
+    return "".join(order) + odd[0] + "".join(reversed(order))
+
+
+DAC_UNITS = dac_order(DAC_COUNTS)
 DAC_UNIT = (0.3, 200.0)                    # XR, XFX, XB0 to XB4
 DAC_CASCODE = (0.15, 200.0)                # XCR, XCF, XC0 to XC4
 DAC_DRAIN = {"R": "IREF", "F": "SUM", "0": "K0", "1": "K1", "2": "K2", "3": "K3", "4": "K4"}

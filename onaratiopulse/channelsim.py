@@ -25,8 +25,8 @@ def ideal_rate(ratio):
 
 
 def trim_gain(code):
-    """Nominal I1 / Iref of a trim code: 58 fixed units and the code's units over 70 reference units."""
-    return (58 + code) / 70
+    """Nominal I1 / Iref of a trim code: 52 fixed units and the code's units over 64 reference units."""
+    return (52 + code) / 64
 
 
 def stop_time(ratio, code, margin=0.8):
