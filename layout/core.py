@@ -126,13 +126,13 @@ DAC_DUMMIES = 2                            # rows at each end
 #           name      side   top     bottom
 CAPS = """
             A.XCC     36     PDA     VSS
-            B.XCC     36     PDB     VSS
-            O.XCC     36     OUTIN   VSS
-            DAC.XCC   52     IREF    VSS
             XCX       40     IA      VSS
-            XCS       26     SUM     VSS
+            B.XCC     36     PDB     VSS
             XCB       45     IB      VSS
+            O.XCC     36     OUTIN   VSS
             XCO       26     OUTIN   VSS
+            DAC.XCC   52     IREF    VSS
+            XCS       26     SUM     VSS
             XCBP      20     VBP     VDD
 """
 
@@ -142,13 +142,14 @@ CAPS = """
 # A group is a row of strap regions and device columns, and each column stacks
 # its rows upwards. tap is a substrate or well tie, ~NAME a dummy of NAME's
 # finger with every terminal on the column's dummy net, | a break between wells.
+# A region's guard runs a VSS strap on each side of that net's strap.
 
 MIRROR_PLAN = [
     ("straps", "VSS G", {}),
     ("column", "tap ~XM1 XM1 XM2 XM2 XM1 ~XM1 tap XD XS XL XL", {"dummy": "VSS"}),
     ("straps", "G D1 D2 VCN VSS", {}),
     ("column", "tap ~XC1 XC1 XC2 XC2 XC1 ~XC1 tap XF", {"dummy": "VSS"}),
-    ("straps", "IN OUT VDD", {}),
+    ("straps", "IN OUT VDD", {"guard": "OUT"}),
 ]
 
 LOOP_PLAN = [
@@ -159,7 +160,7 @@ LOOP_PLAN = [
     ("column", "tap:VDD XS XS XS XS XS XS XS XS XS XS tap:VDD", {"well": "VDD"}),
     ("straps", "VDD VBP", {}),
     ("column", "tap:VDD XBP XBP XBQ XBQ XBX XPB XPC tap:VDD", {"well": "VDD"}),
-    ("straps", "P Q XB VBP VCN", {"pad": 1.0}),
+    ("straps", "P Q XB VCN VBP", {"pad": 1.0}),
 ]
 
 SWITCH_PLAN = [
@@ -170,10 +171,12 @@ SWITCH_PLAN = [
     ("straps", "VDD", {}),
 ]
 
+# The strap order keeps IBS and VDD beyond VSS from S2, XB and IREF, and VBP
+# clear of VGI, which sets every DAC unit's current.
 BIAS_PLAN = [
-    ("straps", "VSS VCN IBS S2 VDD IREF XB", {}),
+    ("straps", "IBS VDD VSS S2 XB IREF VCN", {}),
     ("column", "tap XV1 XSD XFS XFD XFD tap XNB XIS XV2 tap XIC XSH XF XFL XFL tap", {}),
-    ("straps", "NV SB VGI VBP NI", {}),
+    ("straps", "VGI NV SB VBP NI", {}),
 ]
 
 # ==============================================================================
@@ -181,43 +184,47 @@ BIAS_PLAN = [
 # ==============================================================================
 # Metal3 lanes between the DAC and the device groups, bottom to top. Straps
 # drop onto them from above, and the DAC, the bias group and the capacitors
-# rise onto them from below. Nets that share a lane lie apart along it. S1 is
-# VREF on a lane of its own, which meets the VREF lane at the pin only.
+# rise onto them from below. A lane runs only between its users and its pin.
+# Nets that share a lane lie apart along it. S1 is VREF on a lane of its own,
+# which meets the VREF lane at the pin only.
+#
+# The VSS lane keeps the supply, bias and trim lanes above it away from the
+# loop's nodes below it.
 
-#           nets                 width  port
+#           nets                         width  pin
 LANES = """
-            VSS                  1.0    yes
-            VGI                  0.3    -
-            VCN                  0.3    -
-            IREF                 0.3    yes
-            SUM                  0.3    -
-            K0                   0.3    -
-            K1                   0.3    -
-            K2                   0.3    -
-            K3                   0.3    -
-            K4                   0.3    -
-            IA                   0.3    -
-            IB                   0.3    -
-            OUTIN                0.3    -
-            P                    0.3    -
-            Q                    0.3    -
-            S2                   0.3    -
-            XB                   0.3    -
-            A.G,B.G,O.G          0.3    -
-            VBP                  0.3    -
-            PDA                  0.3    yes
-            PDB                  0.3    yes
-            CINT                 0.3    yes
-            IBS                  0.3    yes
-            TRIM0                0.3    yes
-            TRIM1                0.3    yes
-            TRIM2                0.3    yes
-            TRIM3                0.3    yes
-            TRIM4                0.3    yes
-            S1                   0.3    -
-            VREF                 0.6    yes
-            VDD                  1.0    yes
+            VGI                          0.3    -
+            VCN                          0.3    -
+            IREF                         0.3    right
+            A.G,PDA,B.G,PDB,O.G          0.3    -
+            K0                           0.3    -
+            K1                           0.3    -
+            K2                           0.3    -
+            K3                           0.3    -
+            K4                           0.3    -
+            SUM                          0.3    -
+            IA                           0.3    -
+            OUTIN                        0.3    -
+            IB                           0.3    -
+            P                            0.3    -
+            Q                            0.3    -
+            S2                           0.3    -
+            XB                           0.3    -
+            S1                           0.3    -
+            VREF                         0.6    right
+            VSS                          1.0    left
+            VBP                          0.3    -
+            IBS                          0.3    right
+            TRIM0                        0.3    right
+            TRIM1                        0.3    right
+            TRIM2                        0.3    right
+            TRIM3                        0.3    right
+            TRIM4                        0.3    right
+            VDD                          1.0    right
 """
+
+# Ports that leave through the top edge on their own group strap
+TOP_PINS = ("PDA", "PDB", "CINT")
 
 # ==============================================================================
 # Layers and drawing rules
@@ -227,7 +234,7 @@ LAYER = {
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
     "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-    "Metal3.text": (30, 25),
+    "Metal2.text": (10, 25), "Metal3.text": (30, 25),
 }
 
 GRID = 0.005
@@ -248,9 +255,10 @@ top = layout.create_cell("core")
 pcells = {}
 lane_users = []      # (net, x) where a strap or riser lands on its lane
 risers = []          # (net, x, y, layer) rising from below the channel
+to_top = []          # (net, x, y) straps run on to the top edge, None for a guard
 LANE_Y = {}
 LANE_WIDTH = {}
-PORTS = []
+LANE_PIN = {}
 
 
 def snap(value):
@@ -371,12 +379,19 @@ def to_right(region, net, x, y):
 # Groups of columns and strap regions
 # ==============================================================================
 class Region:
-    """Metal2 straps, one a net, between two columns."""
+    """Metal2 straps, one a net, between two columns. A guarded net has a
+    VSS strap on each side."""
 
-    def __init__(self, nets, x, pad):
+    def __init__(self, nets, x, pad, guarded=None):
+        slots = []
+        for net in nets:
+            slots += [None, net, None] if net == guarded else [net]
+        places = [x + pad + MARGIN + i * PITCH for i in range(len(slots))]
         self.nets = nets
-        self.x = {net: x + pad + MARGIN + i * PITCH for i, net in enumerate(nets)}
-        self.width = 2 * (pad + MARGIN) + (len(nets) - 1) * PITCH
+        self.guarded = guarded
+        self.x = {net: at for net, at in zip(slots, places) if net}
+        self.guards = [at for net, at in zip(slots, places) if not net]
+        self.width = 2 * (pad + MARGIN) + (len(slots) - 1) * PITCH
         self.joins = {net: [] for net in nets}
 
     def join(self, net, y):
@@ -427,7 +442,8 @@ def lay_out(plan, table, x0, rename):
     items, x, height = [], x0, 0.0
     for kind, rows, options in plan:
         if kind == "straps":
-            region = Region([rename(net) for net in rows.split()], x, options.get("pad", 0.0))
+            guarded = rename(options["guard"]) if "guard" in options else None
+            region = Region([rename(net) for net in rows.split()], x, options.get("pad", 0.0), guarded)
             items.append(region)
             x += region.width
         elif kind == "column":
@@ -529,8 +545,30 @@ def draw_straps(region, below=None):
             ends.append(lane)
             via(x, lane, 2, 3)
             lane_users.append((net, x))
-        if len(ends) > 1:
+        if net in TOP_PINS:
+            to_top.append((net, x, min(ends)))
+        elif len(ends) > 1:
             vertical("Metal2", x, min(ends) - WIRE / 2, max(ends) + WIRE / 2)
+
+    # guards from the VSS lane up past the guarded strap
+    for x in region.guards:
+        lane = LANE_Y["VSS"]
+        via(x, lane, 2, 3)
+        lane_users.append(("VSS", x))
+        if region.guarded in TOP_PINS:
+            to_top.append((None, x, lane))
+        else:
+            vertical("Metal2", x, lane - WIRE / 2, max(region.joins[region.guarded]) + WIRE / 2)
+
+
+def draw_top_pins():
+    """Straps on to the top edge, and the labels of the ports that end there."""
+    edge = top.dbbox().top
+    for net, x, y in to_top:
+        vertical("Metal2", x, y - WIRE / 2, edge)
+        if net:
+            label = pya.DText(net, snap(x), snap(edge - 0.3))
+            top.shapes(layout.layer(*LAYER["Metal2.text"])).insert(label)
 
 
 # ==============================================================================
@@ -665,7 +703,7 @@ def draw_dac(x0, y0):
     # risers to the channel
     for letter, ys in spans.items():
         risers.append((DAC_DRAIN[letter], drain_x[letter], min(ys), "Metal2"))
-    risers.append(("VGI", unit_x + 120.0, high + 0.3 + 0.22, "Metal2"))
+    risers.append(("VGI", unit_x + unit_l + 0.3, high + 0.3 + 0.22, "Metal2"))
     risers.append(("VCN", cascode_x + 120.0, high + 0.3 + 0.22, "Metal2"))
     risers.append(("VSS", x0 + 0.5, high, "Metal2"))
     risers.append(("VSS", right_tap + 0.5, high, "Metal2"))
@@ -675,14 +713,38 @@ def draw_dac(x0, y0):
 # ==============================================================================
 # Capacitor row
 # ==============================================================================
-def draw_caps(x0, y0):
-    """Bottom-aligned MIM capacitors, and the row's height."""
-    x, plate, tallest = x0, y0 + 0.6, 0.0
+def cap_row_height():
+    return max(float(line.split()[1]) for line in CAPS.strip().splitlines()) + 3.0
+
+
+def cap_places(left, right):
+    """Left edges of the capacitors. Each is centred under the point where its
+    top net first meets the channel, then pushed along as little as the row
+    between left and right allows."""
+    rows = [line.split() for line in CAPS.strip().splitlines()]
+    sides = [float(side) + 2.7 for _, side, _, _ in rows]
+    users = [(net, x) for net, x in lane_users] + [(net, x) for net, x, _, _ in risers]
+    places, start = [], left
+    for (_, side, net, _), size in zip(rows, sides):
+        wanted = min(x for user, x in users if user == net)
+        places.append(max(start, wanted - 0.6 - float(side) / 2))
+        start = places[-1] + size
+    end = right
+    for index in reversed(range(len(rows))):
+        places[index] = min(places[index], end - sides[index])
+        end = places[index]
+    if places[0] < left:
+        raise ValueError(f"the capacitors need {left - places[0]:.1f} um more than the row has")
+    return places
+
+
+def draw_caps(left, right, y0):
+    """Bottom-aligned MIM capacitors."""
+    plate = y0 + 0.6
     joined = []
-    for line in CAPS.strip().splitlines():
+    for line, x in zip(CAPS.strip().splitlines(), cap_places(left, right)):
         _, side, top_net, bottom_net = line.split()
         side = float(side)
-        tallest = max(tallest, side)
         place("cmim", x + 0.6, plate, w=microns(side), l=microns(side))
 
         # top plate out to a Metal5 island beyond the bottom plate
@@ -700,13 +762,11 @@ def draw_caps(x0, y0):
             box("Metal5", x + side + 1.2, plate + 1.0, x + side + 2.4, plate + 2.0)
             via(x + side + 1.8, plate + 1.5, 4, 5)
             risers.append((bottom_net, x + side + 1.8, plate + 1.5, "Metal4"))
-        x += side + 2.7
 
     # VSS plates joined underneath
     box("Metal5", joined[0][0], y0 - 0.6, joined[-1][1], y0 + 0.2)
     via(joined[0][0] + 0.5, y0 - 0.2, 4, 5)
     risers.append(("VSS", joined[0][0] + 0.5, y0 - 0.2, "Metal4"))
-    return tallest + 2.4 + 0.6
 
 
 def draw_risers():
@@ -725,34 +785,48 @@ def draw_risers():
 def set_lanes(y0):
     y = y0
     for line in LANES.strip().splitlines():
-        nets, width, port = line.split()
+        nets, width, pin = line.split()
         width = float(width)
         y += width / 2
         for net in nets.split(","):
             LANE_Y[net], LANE_WIDTH[net] = y, width
-            if port == "yes":
-                PORTS.append(net)
+            if pin != "-":
+                LANE_PIN[net] = pin
         y += width / 2 + LANE_GAP
     return y
 
 
-def draw_lanes(edge):
+def draw_lanes(left, right):
+    pin_x = {net: left + 0.3 if side == "left" else right - 0.3 for net, side in LANE_PIN.items()}
+    tie = pin_x["VREF"] + (0.6 if LANE_PIN["VREF"] == "left" else -0.6)
+
     spans = {}
     for net, x in lane_users:
         spans.setdefault(net, []).append(x)
-    for net in PORTS:
-        spans.setdefault(net, []).append(edge + 0.3)
-    spans.setdefault("S1", []).append(edge + 0.9)
+    for net, x in pin_x.items():
+        spans.setdefault(net, []).append(x)
+    spans.setdefault("S1", []).append(tie)
+
+    # nets on one lane must stay apart
+    tracks = {}
+    for net, xs in spans.items():
+        tracks.setdefault(LANE_Y[net], []).append((min(xs) - 0.3, max(xs) + 0.3, net))
+    for track in tracks.values():
+        track.sort()
+        for (_, end, first), (start, _, second) in zip(track, track[1:]):
+            if start - end < 1.0:
+                raise ValueError(f"{first} and {second} meet on their shared lane")
+
     for net, xs in spans.items():
         horizontal("Metal3", min(xs) - 0.3, max(xs) + 0.3, LANE_Y[net], LANE_WIDTH[net])
 
     # S1 meets VREF at the pin
-    via(edge + 0.9, LANE_Y["S1"], 2, 3)
-    via(edge + 0.9, LANE_Y["VREF"], 2, 3)
-    vertical("Metal2", edge + 0.9, LANE_Y["S1"] - WIRE / 2, LANE_Y["VREF"] + WIRE / 2)
+    via(tie, LANE_Y["S1"], 2, 3)
+    via(tie, LANE_Y["VREF"], 2, 3)
+    vertical("Metal2", tie, LANE_Y["S1"] - WIRE / 2, LANE_Y["VREF"] + WIRE / 2)
 
-    for net in PORTS:
-        label = pya.DText(net, snap(edge + 0.3), snap(LANE_Y[net]))
+    for net, x in pin_x.items():
+        label = pya.DText(net, snap(x), snap(LANE_Y[net]))
         top.shapes(layout.layer(*LAYER["Metal3.text"])).insert(label)
 
 
@@ -770,9 +844,8 @@ def mirror_names(prefix, pins):
 def main():
     edge = 0.0
 
-    # capacitors along the bottom edge, the DAC above them
-    caps_height = draw_caps(edge + 3.0, 1.0)
-    dac_y = 1.0 + caps_height + 1.0
+    # DAC above the capacitor row
+    dac_y = 1.0 + cap_row_height() + 1.0
     dac_width, dac_height = draw_dac(edge + 3.0, dac_y)
 
     # channel, with the bias group below it beside the DAC
@@ -791,9 +864,14 @@ def main():
     width, _ = build_group(LOOP_PLAN, LOOP, x, group_y)
     x += width + 1.0
     build_group(SWITCH_PLAN, SWITCH, x, group_y)
+    draw_top_pins()
+
+    # capacitors along the bottom edge, under the nets they load
+    right = max([top.dbbox().right] + [x + 0.3 for _, x in lane_users])
+    draw_caps(edge + 3.0, right - 3.0, 1.0)
 
     draw_risers()
-    draw_lanes(edge)
+    draw_lanes(edge, right)
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(OUTPUT))
     size = top.dbbox()
