@@ -192,3 +192,75 @@ Fix
    Every run sets rshunt = 1e15, which puts 1e15 Ohm from every node to
    ground. Its largest current, 1.3 fA, is below 3e-6 of the smallest
    signal current of 500 pA.
+
+13. Trim range at the cap corners
+---------------------------------
+
+Failure
+   With 68 fixed and 83 reference units (range 0.819 to 1.193 of Iref), the
+   30-sample mismatch run at ss_cold left 13.8% of headroom above the ideal
+   rate at code 31, 3.6 times the 3.8% spread of that corner, and ff_hot left
+   8.5% below it at code 0, 3.8 times its 2.3% spread (schematic,
+   ``make mismatch-corners``).
+
+Cause
+   The spread is larger than the 2.1 to 2.3% first measured at typical: 3.0%
+   at tt and 3.8 to 4.2% at ss_cold, where weak-inversion current mismatch
+   grows at low temperature. The range was also centred on typical, while
+   cap_wcs and the slow devices put ss_cold 10% below it.
+
+Fix
+   52 fixed and 64 reference units: the range is 0.8125 to 1.297 of Iref,
+   code 12 gives exactly Iref, and the array has 147 units. The bias devices
+   on VGI were narrowed by the same current ratio.
+
+14. Wiring on the integrating node
+----------------------------------
+
+Failure
+   The first drawn core put 115 fF of wiring on CINT, 64 fF of it to supply
+   and trim wires, and the extracted channel ran 5.2% slower than the
+   schematic at typical.
+
+Cause
+   Every net ran on a full-width Metal3 lane, and the CINT pin sat at the far
+   edge beside PDB, IBS and the trim lanes.
+
+Fix
+   CINT leaves the output mirror on 28 um of Metal2 to the top edge between
+   two VSS guards, and every lane spans only its users. CINT now carries
+   10.3 fF, and the extracted channel runs 0.46% slower than the schematic.
+
+15. Supply shorts in the capacitor row
+--------------------------------------
+
+Failure
+   LVS found VBP shorted to VDD, and in another arrangement VDD shorted to
+   VSS, after the MIM row was rearranged.
+
+Cause
+   XCBP's VDD bottom-plate riser on Metal4 landed on the bias group's VBP
+   riser, and the Metal5 strip that joins the VSS bottom plates ran under
+   XCBP's VDD bottom plate.
+
+Fix
+   The capacitor row ends 3 um inside the right edge, and XCBP stays last in
+   the row.
+
+16. Strap region short and metal spacing
+----------------------------------------
+
+Failure
+   LVS found NV shorted to SB in the first full drawing. DRC then reported
+   M3.b (0.19 um between gate and drain wires of the 0.13 um switches) and
+   M2.b notches where two via pads sat on one 0.3 um strap.
+
+Cause
+   Wires from the columns on both sides of one strap region ran on Metal1 at
+   the same height, the switch gate bar sat 0.38 um beyond the active, and
+   the via pads were wider than their strap.
+
+Fix
+   Wires into the right-hand region run on Metal3, the gate bar sits 0.42 um
+   beyond the active, and via pads at the ends of a stack are as wide as the
+   wire.
