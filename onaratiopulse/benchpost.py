@@ -18,6 +18,9 @@ def folder():
 
 
 RAMP_END = 10e-6           # end of the supply ramp in startup.sp
+STEP_UP = 260e-6           # supply steps in supply_step.sp
+STEP_DOWN = 560e-6
+STEP_SETTLED = 3           # whole periods before the first step
 
 # The ripple source starts at its low level, so the DC point sits 25 mV below
 # the mean supply and the loop settles from that step for about 80 us.
@@ -67,6 +70,16 @@ def startup():
     print(f"settle_ms = {1e3 * (settled - RAMP_END):.4f}")
 
 
+def supply_step():
+    record = folder() / "step.pulse"
+    deviations = {}
+    for name, start, stop in (("up", STEP_UP, STEP_DOWN), ("down", STEP_DOWN, None)):
+        settled, deviations[name] = pulserate.record_period_deviation(record, STEP_SETTLED, start=start, stop=stop)
+        print(f"dev_{name}_pct = {100 * deviations[name]:.4f}")
+    print(f"settled_period_us = {1e6 * settled:.4f}")
+    print(f"max_dev_pct = {100 * abs(pulserate.worst(deviations)[1]):.4f}")
+
+
 def logged(name):
     """The last value printed under a name in the deck's log."""
     found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", run_log())
@@ -98,7 +111,7 @@ def core_dc():
     print(f"dnl_lsb = {abs(pulserate.worst(steps)[1]):.4f}")
 
 
-BENCHES = {"function": function, "ripple": ripple, "startup": startup, "core_dc": core_dc,
+BENCHES = {"function": function, "ripple": ripple, "startup": startup, "supply_step": supply_step, "core_dc": core_dc,
            "noise": lambda: None, "power": lambda: None}
 
 

@@ -140,6 +140,39 @@ def settle_time(rising, tolerance=0.02, final_periods=5):
     return rising[first + 1]
 
 
+def period_deviation(rising, settled, skip=0, start=None, stop=None):
+    """The settled period and the largest deviation from it of a later period.
+
+    The settled period is the mean of the first `settled` whole periods after
+    `skip` edges.  Every later whole period that ends after `start` and no
+    later than `stop` is compared with it, and the deviation T / T_settled - 1
+    of largest magnitude is returned with its sign.
+    """
+    if settled < 1:
+        raise ValueError("settled must be at least 1")
+    edges = rising[skip:]
+    if any(later <= earlier for earlier, later in zip(edges, edges[1:])):
+        raise RecordError("rising edges are not in time order")
+    if len(edges) < settled + 2:
+        raise RecordError(f"record truncated: {len(rising)} rising edges, {skip + settled + 2} needed")
+    if start is not None and edges[settled] > start:
+        raise RecordError("the settled periods run past the start of the window")
+    reference = (edges[settled] - edges[0]) / settled
+    deviations = {}
+    for earlier, later in zip(edges[settled:], edges[settled + 1:]):
+        if (start is None or later > start) and (stop is None or later <= stop):
+            deviations[later] = (later - earlier) / reference - 1
+    if not deviations:
+        raise RecordError("no whole period ends inside the window")
+    return reference, worst(deviations)[1]
+
+
+def record_period_deviation(path, settled, skip=0, start=None, stop=None, threshold=None):
+    """period_deviation of one wrdata record."""
+    times, volts = read_record(path)
+    return period_deviation(rising_edges(times, volts, threshold), settled, skip, start, stop)
+
+
 def delays(starts, ends):
     """For every start, the time to the first end after it (unmatched starts are dropped)."""
     found, ends = [], sorted(ends)

@@ -193,3 +193,81 @@ def test_dead_time_of_a_known_record():
     detection, width = pulserate.dead_time(times, cint, vth, pulse, 0.6)
     assert detection == pytest.approx(55e-9, abs=0.5e-9)
     assert width == pytest.approx(50e-9, abs=0.5e-9)
+
+
+# period deviation
+
+def train_with_periods(periods, width=50e-9, edge=1e-9, high=1.2, start=3e-6):
+    """A pulse train whose rising edges are spaced by the given periods."""
+    times, volts = [0.0], [0.0]
+    begin = start
+    for period in [*periods, None]:
+        for time, volt in ((begin, 0.0), (begin + edge, high), (begin + edge + width, high), (begin + 2 * edge + width, 0.0)):
+            times.append(time)
+            volts.append(volt)
+        if period is not None:
+            begin += period
+    times.append(begin + 10e-6)
+    volts.append(0.0)
+    return times, volts
+
+
+def test_one_long_period_returns_its_deviation():
+    periods = [50e-6] * 4 + [51.5e-6] + [50e-6] * 3
+    edges = pulserate.rising_edges(*train_with_periods(periods))
+    settled, deviation = pulserate.period_deviation(edges, settled=3)
+    assert settled == pytest.approx(50e-6, rel=1e-9)
+    assert deviation == pytest.approx(0.03, abs=1e-6)
+
+
+def test_doubled_period_reads_one_hundred_percent():
+    edges = pulserate.rising_edges(*train_with_periods([50e-6] * 3 + [100e-6, 50e-6]))
+    assert pulserate.period_deviation(edges, settled=2)[1] == pytest.approx(1.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("pair", [(51.5e-6, 47.5e-6), (47.5e-6, 51.5e-6)])
+def test_unequal_pair_gives_the_larger_in_either_order(pair):
+    edges = pulserate.rising_edges(*train_with_periods([50e-6] * 3 + list(pair) + [50e-6]))
+    assert pulserate.period_deviation(edges, settled=3)[1] == pytest.approx(-0.05, abs=1e-6)
+
+
+def test_window_keeps_only_periods_that_end_inside_it():
+    periods = [50e-6] * 3 + [55e-6, 50e-6, 49e-6, 50e-6]
+    edges = pulserate.rising_edges(*train_with_periods(periods))
+    deviation = pulserate.period_deviation(edges, settled=3, start=edges[4] + 1e-6)[1]
+    assert deviation == pytest.approx(-0.02, abs=1e-6)
+    deviation = pulserate.period_deviation(edges, settled=3, stop=edges[5])[1]
+    assert deviation == pytest.approx(0.10, abs=1e-6)
+
+
+def test_period_deviation_of_a_record_file(tmp_path):
+    path = write(tmp_path / "step.pulse", *train_with_periods([50e-6] * 3 + [49e-6, 50e-6]))
+    assert pulserate.record_period_deviation(path, settled=3)[1] == pytest.approx(-0.02, abs=1e-6)
+
+
+def test_period_deviation_of_a_garbled_record_fails():
+    with pytest.raises(pulserate.RecordError, match="not a number"):
+        pulserate.record_period_deviation(CASES / "garbled_pulse.txt", settled=2)
+
+
+def test_period_deviation_without_a_later_period_fails():
+    edges = pulserate.rising_edges(*train_with_periods([50e-6] * 3))
+    with pytest.raises(pulserate.RecordError, match="truncated"):
+        pulserate.period_deviation(edges, settled=3)
+
+
+def test_period_deviation_with_an_empty_window_fails():
+    edges = pulserate.rising_edges(*train_with_periods([50e-6] * 5))
+    with pytest.raises(pulserate.RecordError, match="window"):
+        pulserate.period_deviation(edges, settled=2, start=edges[-1])
+
+
+def test_settled_periods_must_end_before_the_window():
+    edges = pulserate.rising_edges(*train_with_periods([50e-6] * 6))
+    with pytest.raises(pulserate.RecordError, match="settled"):
+        pulserate.period_deviation(edges, settled=3, start=edges[2] + 1e-6)
+
+
+def test_period_deviation_of_edges_out_of_order_fails():
+    with pytest.raises(pulserate.RecordError, match="order"):
+        pulserate.period_deviation([0.0, 50e-6, 100e-6, 90e-6, 150e-6], settled=2)
