@@ -18,7 +18,7 @@ XMIR     in    out   vcn  vdd  0  pd_mirror
 IREF     vdd   iref  10n
 VSUM     sum   0     0.4
 XDAC     iref  0 vdd vdd vdd vdd  sum vgi vcn vref vdd 0  trim_dac
-XBIAS    vgi   vcn  vbp  ibs  vdd  0  bias
+XBIAS    vgi   vcn  vbp  ibs  vref  vdd  0  bias
 
 .control
 dc iin 2n 101n 0.5n

@@ -5,7 +5,7 @@
 
 * reference and trim
 XDAC    IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SUM VGI VCN VREF VDD VSS  trim_dac
-XBIAS   VGI VCN VBP IBS VDD VSS                                      bias
+XBIAS   VGI VCN VBP IBS VREF VDD VSS                                 bias
 
 * photocurrent mirrors
 XMIRA   PDA IA VCN VDD VSS                                           pd_mirror

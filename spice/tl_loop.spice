@@ -66,7 +66,9 @@ XOUT    OUTIN CINT  VCN   VDD   VSS   pd_mirror
 * Compensation and decoupling
 * ==============================================================================
 
-XCX     IA    VSS   cap_cmim w=40u l=40u   ; 2.4 pF, dominant pole of the S2 loop
+* A shift of X on a supply step reaches Iout as its charge through M3, times
+* I1 / I_B, so XCX is kept small. The S2 loop keeps over 60 deg with it.
+XCX     IA    VSS   cap_cmim w=20u l=20u   ; 0.6 pF, dominant pole of the S2 loop
 XCS     SUM   VSS   cap_cmim w=26u l=26u   ; 1 pF, dominant pole of the M1 follower loop
 XCB     IB    VSS   cap_cmim w=45u l=45u   ; 3 pF, M2 follower loop at 100 nA
 XCO     OUTIN VSS   cap_cmim w=26u l=26u   ; 1 pF, output mirror loop at 48 nA
