@@ -12,7 +12,7 @@ VIBS     ibs   0    0.8
 XPD      in    vref  dpantenna l=110u w=110u
 IIN      vref  in    10n
 VOUT     out   0     0.75
-XMIR     in    out   vcn  vdd  0  pd_mirror
+XMIR     in    out   vcn  vref  0  pd_mirror
 
 * trim DAC at code 15 with its IREF diode swept, SUM held at 0.4 V
 IREF     vdd   iref  10n

@@ -2,7 +2,7 @@
 * pd_mirror.spice     Cascoded 1:1 photocurrent mirror
 * ------------------------------------------------------------------------------
 
-.subckt pd_mirror IN OUT VCN VDD VSS
+.subckt pd_mirror IN OUT VCN VREF VSS
 
 * Matched pair
 * W*L = 320 um^2 for matching; W/L = 0.05 keeps Vgs above 35 mV at 500 pA
@@ -16,8 +16,10 @@ XC2  OUT VCN  D2   VSS  sg13_lv_nmos w=10u   l=40u  ng=1 m=1 as=3.4p   ad=3.4p  
 
 * Gate level shift
 * Narrow and long for about 0.3 V of shift at 25 nA; small gate area keeps
-* tunnelling current out of IN below 1 pA at typical
-XF   VDD IN   G    VSS  sg13_lv_nmos w=0.15u l=14u  ng=1 m=1 as=0.051p ad=0.051p ps=0.98u  pd=0.98u
+* tunnelling current out of IN below 1 pA at typical. The drain is on VREF,
+* because on VDD a 50 mV supply step moved IN by 0.17 mV, and the photodiode
+* charge that this moved passed through the mirror.
+XF   VREF IN  G    VSS  sg13_lv_nmos w=0.15u l=14u  ng=1 m=1 as=0.051p ad=0.051p ps=0.98u  pd=0.98u
 * Diode load, about 0.25x the input current, lifts the gate pole at 100 nA
 XD   G   G    VSS  VSS  sg13_lv_nmos w=1u    l=20u  ng=1 m=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 * Current floor from VCN, dominant at slow and cold corners

@@ -60,7 +60,7 @@ XSD     SB    SB    VSS   VSS   sg13_lv_nmos w=1u l=80u ng=1 m=1 as=0.34p ad=0.3
 * Output mirror
 * ==============================================================================
 
-XOUT    OUTIN CINT  VCN   VDD   VSS   pd_mirror
+XOUT    OUTIN CINT  VCN   VREF  VSS   pd_mirror
 
 * ==============================================================================
 * Compensation and decoupling

@@ -8,8 +8,10 @@
 * Reference diode
 * ------------------------------------------------------------------------------
 
-* Gate level shift, same scheme as the photocurrent mirror
-XF     VDD    IREF  VGI    VSS  sg13_lv_nmos w=0.15u l=14u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; long and narrow for about 0.3 V of shift
+* Gate level shift, same scheme as the photocurrent mirror, drain on VREF.
+* On VDD, a supply step moved VGI for about 100 us, and with it I1 and the
+* S2 source current.
+XF     VREF   IREF  VGI    VSS  sg13_lv_nmos w=0.15u l=14u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; long and narrow for about 0.3 V of shift
 XFD    VGI    VGI   VSS    VSS  sg13_lv_nmos w=16u l=20u ng=1 m=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; about 90 nA, lifts the pole of the large VGI load
 XFS    VGI    VCN   VSS    VSS  sg13_lv_nmos w=0.3u l=60u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; current floor from VCN, dominant at slow and cold corners
 * Gate tied to VSS on purpose. Its off-state current grows at fast and hot
