@@ -67,7 +67,7 @@ XOUT    OUTIN CINT  VCN   VREF  VSS   pd_mirror
 * ==============================================================================
 
 * A shift of X on a supply step reaches Iout as its charge through M3, times
-* I1 / I_B, so XCX is kept small. The S2 loop keeps over 60 deg with it.
+* I1 / I_B, so XCX is kept small. The S2 loop keeps 82 deg with it.
 XCX     IA    VSS   cap_cmim w=20u l=20u   ; 0.6 pF, dominant pole of the S2 loop
 XCS     SUM   VSS   cap_cmim w=26u l=26u   ; 1 pF, dominant pole of the M1 follower loop
 XCB     IB    VSS   cap_cmim w=45u l=45u   ; 3 pF, M2 follower loop at 100 nA
