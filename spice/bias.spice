@@ -5,7 +5,7 @@
 .subckt bias VGI VCN VBP IBS VREF VDD VSS
 
 * pMOS gate bias
-* Sized so that a 2u/10u pMOS on VBP with 0.3 V across it carries 20 nA. The
+* Each 2u/10u pMOS unit on VBP carries about 26 nA at typical. The
 * sink is cascoded from VREF, because VBP follows VDD and an uncascoded sink
 * moved every source unit by 2% for a 50 mV supply step. The diode carries as
 * much as the S2 source, so that VBP keeps up with a VDD step.
