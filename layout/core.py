@@ -29,7 +29,7 @@ MIRROR = """
             XM2    nmos   4      80     D2      G       VSS     s     L
             XC1    nmos   10     40     IN      VCN     D1      s     L
             XC2    nmos   10     40     OUT     VCN     D2      s     L
-            XF     nmos   0.15   14     VDD     IN      G       s     R
+            XF     nmos   0.15   14     VREF    IN      G       s     R
             XD     nmos   1      20     G       G       VSS     s     R
             XS     nmos   0.3    60     G       VCN     VSS     s     R
             XL     nmos   16     1      G       VSS     VSS     s     L
@@ -43,7 +43,7 @@ LOOP = """
             XBP    pmos   4      10     P       VBP     VDD     s     L
             XBQ    pmos   4      10     Q       VBP     VDD     s     L
             XBX    pmos   2      10     XB      VBP     VDD     s     L
-            XPB    pmos   2      10     VBP     VBP     VDD     s     L
+            XPB    pmos   20     10     VBP     VBP     VDD     s     L
             XPC    pmos   2      10     VCN     VBP     VDD     s     L
 """
 
@@ -75,12 +75,13 @@ BIAS = """
             XSD    nmos   1      80     SB      SB      VSS     s     R
             XFS    nmos   0.3    60     VGI     VCN     VSS     s     L
             XFD    nmos   16     20     VGI     VGI     VSS     s     R
-            XNB    nmos   3.0    4      VBP     VGI     VSS     s     R
-            XIS    nmos   2.55   4      NI      VGI     VSS     s     R
+            XNB    nmos   42     4      NB      VGI     VSS     d     L
+            XNC    nmos   4      40     VBP     VREF    NB      d     L
+            XIS    nmos   2.55   4      NI      VGI     VSS     d     L
             XV2    nmos   10     40     VCN     VCN     NV      d     L
             XIC    nmos   10     40     IBS     VCN     NI      d     L
             XSH    nmos   1      2      S2      XB      SB      d     L
-            XF     nmos   0.15   14     VDD     IREF    VGI     d     L
+            XF     nmos   0.15   14     VREF    IREF    VGI     d     L
             XFL    nmos   16     1      VGI     VSS     VSS     s     L
 """
 
@@ -126,7 +127,7 @@ DAC_DUMMIES = 2                            # rows at each end
 #           name      side   top     bottom
 CAPS = """
             A.XCC     36     PDA     VSS
-            XCX       40     IA      VSS
+            XCX       20     IA      VSS
             B.XCC     36     PDB     VSS
             XCB       45     IB      VSS
             O.XCC     36     OUTIN   VSS
@@ -149,7 +150,7 @@ MIRROR_PLAN = [
     ("column", "tap ~XM1 XM1 XM2 XM2 XM1 ~XM1 tap XD XS XL XL", {"dummy": "VSS"}),
     ("straps", "G D1 D2 VCN VSS", {}),
     ("column", "tap ~XC1 XC1 XC2 XC2 XC1 ~XC1 tap XF", {"dummy": "VSS"}),
-    ("straps", "IN OUT VDD", {"guard": "OUT"}),
+    ("straps", "IN OUT VREF", {"guard": "OUT"}),
 ]
 
 LOOP_PLAN = [
@@ -159,7 +160,9 @@ LOOP_PLAN = [
     ("straps", "VSS S2", {"pad": 1.2}),
     ("column", "tap:VDD XS XS XS XS XS XS XS XS XS XS tap:VDD", {"well": "VDD"}),
     ("straps", "VDD VBP", {}),
-    ("column", "tap:VDD XBP XBP XBQ XBQ XBX XPB XPC tap:VDD", {"well": "VDD"}),
+    ("column", "tap:VDD XPB XPB XPB XPB XPB XPB XPB XPB XPB XPB tap:VDD", {"well": "VDD"}),
+    ("straps", "VDD VBP", {}),
+    ("column", "tap:VDD XBP XBP XBQ XBQ XBX XPC tap:VDD", {"well": "VDD"}),
     ("straps", "P Q XB VCN VBP", {"pad": 1.0}),
 ]
 
@@ -171,12 +174,15 @@ SWITCH_PLAN = [
     ("straps", "VDD", {}),
 ]
 
-# The strap order keeps IBS and VDD beyond VSS from S2, XB and IREF, and VBP
-# clear of VGI, which sets every DAC unit's current.
+# The strap order keeps IBS beyond VSS from S2, XB and IREF. VBP sits beside
+# the quiet VREF, away from IBS and clear of VGI, which sets every DAC unit's
+# current. The short sinks on VGI take a narrow column of their own.
 BIAS_PLAN = [
-    ("straps", "IBS VDD VSS S2 XB IREF VCN", {}),
-    ("column", "tap XV1 XSD XFS XFD XFD tap XNB XIS XV2 tap XIC XSH XF XFL XFL tap", {}),
-    ("straps", "VGI NV SB VBP NI", {}),
+    ("straps", "IBS VSS S2 XB IREF VCN VREF VBP", {}),
+    ("column", "tap XV1 XSD XFS XFD XFD tap XV2 XIC XNC tap XSH XF XFL XFL tap", {}),
+    ("straps", "NV SB VGI NI NB", {}),
+    ("column", "tap XNB XNB XNB XNB XNB tap XNB XNB XNB XNB XNB tap XIS tap", {}),
+    ("straps", "VSS", {}),
 ]
 
 # ==============================================================================
@@ -189,7 +195,8 @@ BIAS_PLAN = [
 # which meets the VREF lane at the pin only.
 #
 # The VSS lane keeps the supply, bias and trim lanes above it away from the
-# loop's nodes below it.
+# loop's nodes below it. IBS moves with the comparator, so the trim lanes lie
+# between it and VBP.
 
 #           nets                         width  pin
 LANES = """
@@ -214,12 +221,12 @@ LANES = """
             VREF                         0.6    right
             VSS                          1.0    left
             VBP                          0.3    -
-            IBS                          0.3    right
             TRIM0                        0.3    right
             TRIM1                        0.3    right
             TRIM2                        0.3    right
             TRIM3                        0.3    right
             TRIM4                        0.3    right
+            IBS                          0.3    right
             VDD                          1.0    right
 """
 
@@ -837,7 +844,7 @@ def mirror_names(prefix, pins):
     def rename(net):
         if net in pins:
             return pins[net]
-        return net if net in ("VCN", "VDD", "VSS") else f"{prefix}.{net}"
+        return net if net in ("VCN", "VREF", "VSS") else f"{prefix}.{net}"
     return rename
 
 
