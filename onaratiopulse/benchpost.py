@@ -52,6 +52,18 @@ def function():
     print(f"track_err_pct = {100 * abs(pulserate.worst(errors)[1]):.4f}")
 
 
+LONG_PERIODS = 6
+REFERENCE_PERIODS = 3
+
+
+def long_run():
+    rates = {"long": rate_of("long", LONG_PERIODS), "reference": rate_of("reference", REFERENCE_PERIODS)}
+    for name, rate in rates.items():
+        print(f"rate_{name}_hz = {rate:.6g}")
+    error = pulserate.tracking_error(rates, {"long": 0.3, "reference": 1.0}, "reference")["long"]
+    print(f"track_err_pct = {100 * abs(error):.4f}")
+
+
 def ripple():
     quiet, rippled = rate_of("quiet", skip=RIPPLE_SKIP), rate_of("rippled", skip=RIPPLE_SKIP)
     print(f"rate_quiet_hz = {quiet:.6g}")
@@ -98,7 +110,7 @@ def core_dc():
     print(f"dnl_lsb = {abs(pulserate.worst(steps)[1]):.4f}")
 
 
-BENCHES = {"function": function, "ripple": ripple, "startup": startup, "core_dc": core_dc,
+BENCHES = {"function": function, "long_run": long_run, "ripple": ripple, "startup": startup, "core_dc": core_dc,
            "noise": lambda: None, "power": lambda: None}
 
 
