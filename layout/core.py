@@ -75,7 +75,7 @@ BIAS = """
             XSD    nmos   1      80     SB      SB      VSS     s     R
             XFS    nmos   0.3    60     VGI     VCN     VSS     s     L
             XFD    nmos   16     20     VGI     VGI     VSS     s     R
-            XNB    nmos   42     4      NB      VGI     VSS     d     L
+            XNB    nmos   37     4      NB      VGI     VSS     d     L
             XNC    nmos   4      40     VBP     VREF    NB      d     L
             XIS    nmos   2.55   4      NI      VGI     VSS     d     L
             XV2    nmos   10     40     VCN     VCN     NV      d     L

@@ -5,11 +5,11 @@
 .subckt bias VGI VCN VBP IBS VREF VDD VSS
 
 * pMOS gate bias
-* Each 2u/10u pMOS unit on VBP carries about 26 nA at typical. The
+* Each 2u/10u pMOS unit on VBP carries about 22 nA at typical. The
 * sink is cascoded from VREF, because VBP follows VDD and an uncascoded sink
 * moved every source unit by 2% for a 50 mV supply step. The diode carries as
 * much as the S2 source, so that VBP keeps up with a VDD step.
-XNB  NB   VGI  VSS  VSS  sg13_lv_nmos w=4.2u l=4u ng=1 m=10 as=1.428p ad=1.428p ps=9.08u pd=9.08u ; ten 4.2u/4u units, 258 nA tt, 217 nA ss_cold, 281 nA ff_hot
+XNB  NB   VGI  VSS  VSS  sg13_lv_nmos w=3.7u l=4u ng=1 m=10 as=1.258p ad=1.258p ps=8.08u pd=8.08u ; ten 3.7u/4u units, 215 nA tt, 178 nA ss_cold, 238 nA ff_hot
 XNC  VBP  VREF NB   VSS  sg13_lv_nmos w=4u l=40u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u       ; 4u/40u cascode, NB moves 0.7 mV per 50 mV
 XPB  VBP  VBP  VDD  VDD  sg13_lv_pmos w=2u l=10u ng=1 m=10 as=0.68p ad=0.68p ps=4.68u pd=4.68u     ; ten source units, as in the loop
 
