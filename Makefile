@@ -4,7 +4,7 @@
 PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python
 SIGNOFF    ?= signoff
-CONFIGS    := signoff/onaratiopulse.toml signoff/core.toml
+CONFIGS    := signoff/onaratiopulse.toml signoff/core.toml signoff/crossed.toml
 export PYTHONPATH := $(CURDIR)
 
 .PHONY: setup run test pytest signoff pending layout extract mismatch-corners \
