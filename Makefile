@@ -7,7 +7,7 @@ SIGNOFF    ?= signoff
 CONFIGS    := signoff/onaratiopulse.toml signoff/core.toml signoff/crossed.toml
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup run test pytest signoff pending layout extract mismatch-corners \
+.PHONY: setup run test pytest signoff pending layout layout-plot extract mismatch-corners \
         review-r1 review-r2 review-r3 clean
 
 # ------------------------------------------------------------------------------
@@ -28,6 +28,9 @@ layout: build/layout/core.gds
 # Bytecode stays out of the kit's tree.
 build/layout/core.gds: layout/core.py
 	PYTHONDONTWRITEBYTECODE=1 $(PYTHON_EXE) layout/core.py
+
+layout-plot: build/layout/core.gds
+	PYTHONDONTWRITEBYTECODE=1 $(PYTHON_EXE) layout/plot_core.py
 
 extract: build/extracted/core_merged.spice
 
