@@ -7,7 +7,7 @@ SIGNOFF    ?= signoff
 CONFIGS    := signoff/onaratiopulse.toml signoff/core.toml signoff/crossed.toml
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup run test pytest signoff pending layout layout-plot extract mismatch-corners \
+.PHONY: setup run test pytest signoff pending layout layout-plot extract mismatch-corners crossed-benches \
         review-r1 review-r2 review-r3 clean
 
 # ------------------------------------------------------------------------------
@@ -69,6 +69,14 @@ pending:
 mismatch-corners: setup extract
 	$(SIGNOFF) sim signoff/onaratiopulse.toml mismatch --corner ss_cold --samples 30 --out build/mismatch_ss_cold
 	$(SIGNOFF) sim signoff/onaratiopulse.toml mismatch --corner ff_hot --samples 30 --out build/mismatch_ff_hot
+
+# every crossed corner: the trimmed grid, every loop's margin and the core alone
+CROSSED := ss_cold_high,ff_hot_low,sf_cold_low,sf_cold_high,sf_hot_low,sf_hot_high,fs_cold_low
+CROSSED := $(CROSSED),fs_cold_high,fs_hot_low,fs_hot_high,ff_hot_rc_wcs,ss_cold_rc_bcs,sf_hot_low_rw_cb
+
+crossed-benches: setup extract
+	$(SIGNOFF) sim signoff/crossed.toml channel stability core_dc --corner $(CROSSED) \
+	    --out build/crossed_benches
 
 # ------------------------------------------------------------------------------
 # design-review runs

@@ -15,10 +15,11 @@ repository, and from the sign-off benches where a bench is named.
 1. Ports
 --------
 
-The port lists differ from the architecture in four places: pd_mirror has VDD for its
-follower's drain, trim_dac exports the gate VGI of its IREF diode, bias takes
-VGI and returns VCN, VBP and IBS, and tl_loop takes VBP. The core and channel
-ports are as planned.
+The port lists differ from the architecture in four places: pd_mirror has VREF
+for its follower's drain, trim_dac exports the gate VGI of its IREF diode, bias
+takes VGI and VREF and returns VCN, VBP and IBS, and tl_loop takes VBP. The
+core and channel ports are as planned. The followers' drains sit on VREF, not
+VDD, so that supply steps do not reach the photodiode nodes.
 
 .. list-table::
    :header-rows: 1
@@ -28,15 +29,15 @@ ports are as planned.
      - Ports, in order
      - Levels
    * - pd_mirror
-     - IN OUT VCN VDD VSS
+     - IN OUT VCN VREF VSS
      - IN 0.36, 0.44, 0.68 V at 2, 10, 100 nA (0.77 V worst, ss_cold);
        OUT from 0.3 V up
    * - trim_dac
      - IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SUM VGI VCN VREF VDD VSS
      - IREF 0.50 V; VGI 0.098 V; unit drains near 0.185 V
    * - bias
-     - VGI VCN VBP IBS VDD VSS
-     - VCN 0.316 V (0.387 ss_cold, 0.216 ff_hot); VBP VDD - 0.34 V;
+     - VGI VCN VBP IBS VREF VDD VSS
+     - VCN 0.316 V (0.387 ss_cold, 0.216 ff_hot); VBP follows VDD;
        IBS sinks 9.96 nA
    * - tl_loop
      - SUM IB IA CINT VREF VDD VSS VCN VBP
@@ -94,10 +95,10 @@ figure and the reason it was accepted for now.
      - 52 deg worst
      - met
    * - trim_dac
-     - I1 at codes 0, 15, 31
-     - 8.2, 10.0, 11.92 nA
-     - 8.143, 9.940, 11.856 nA
-     - gain 0.6% low, removed by trim
+     - I1 at codes 0, 12, 31 (52 fixed and 64 reference units)
+     - 8.125, 10.0, 12.97 nA
+     - see ``core_dc`` (``iout_code*`` at ratio 1)
+     - gain error removed by trim
    * - trim_dac
      - DNL at the 3-4, 7-8 and 15-16 steps
      - 0.2 LSB
@@ -111,7 +112,7 @@ figure and the reason it was accepted for now.
    * - bias
      - power
      - 0.4 uW
-     - 0.05 uW
+     - about 0.27 uW, mostly the 215 nA VBP diode branch (operating point)
      - met
    * - tl_loop
      - inversion coefficient of M1 to M4

@@ -264,3 +264,81 @@ Fix
    Wires into the right-hand region run on Metal3, the gate bar sits 0.42 um
    beyond the active, and via pads at the ends of a stack are as wide as the
    wire.
+
+17. Supply step through the VBP sink
+------------------------------------
+
+Failure
+   A 50 mV VDD step with 1 ns edges moved single pulse periods by 6.8% at tt,
+   8.6% at ss_cold and 7.2% at ff_hot (``supply_step``, schematic).
+
+Cause
+   The VBP sink had its drain on VBP, which follows VDD, so its output
+   conductance raised the ten S2 source units by 2% for the step. The shunt
+   took the extra current, X moved 3.9 mV, and that charge on the 2.4 pF X
+   capacitor passed through M3 into Iout, multiplied by I1 / I_B. The trim
+   DAC and photocurrent mirror followers, with their drains on VDD, added
+   smaller terms. The direct coupling of the source units into S2 carries
+   only about 1 fC.
+
+Fix
+   The sink is cascoded from VREF, the VBP diode is ten units as large as
+   the source, the X capacitor is 0.6 pF, and the level-shift followers have
+   their drains on VREF. The worst period moves 0.17% or less at every
+   corner.
+
+18. X between two headroom limits
+---------------------------------
+
+Failure
+   At ss_cold, (4, 25 nA), X fell to 0.15 to 0.26 V, under the 0.3 V
+   compliance of mirror A, and the core tracked 2.3% off there. With the
+   S2 source raised to 258 nA to cure it, M3 left saturation at sf 70 C,
+   (0.25, 8 nA), and the core tracked 3.6% off.
+
+Cause
+   The shunt carries the S2 source current less I_A and Iout, from about
+   4 nA to 150 nA over the grid, and its two weak-inversion devices move X
+   by about 0.1 V over that range, on top of the threshold shifts between
+   the cold and hot corners.
+
+Fix
+   The sink sets 215 nA at typical (178 nA at ss_cold). X stays at 0.31 V or
+   more at ss_cold, (4, 25 nA), at the trimmed code, and S2 - X at 0.148 V
+   or more at sf 70 C, (0.25, 8 nA). The core tracks within 2.1% at every
+   locked and crossed corner.
+
+19. Transients stopped at a reset edge
+--------------------------------------
+
+Failure
+   At sf, 1.14 V, 70 C, res wcs, cap bcs, 15 and 50 nA, and at the crossed
+   corners sf 70 C and ff 70 C with res and cap wcs, channel transients
+   stopped with 'timestep too small', naming photodiode A's area diode, at
+   a reset edge. The node shunts of failure 12 did not help.
+
+Cause
+   The time step reached 40 to 110 ns while TRIP rose slowly towards the
+   one-shot threshold, and one step then spanned the whole self-timed reset.
+   Newton iteration failed on it, and every shorter retry failed too, down
+   to 2.5e-19 s. The photodiode is only named because its 10 pF junction
+   has the strictest current check. The trtol = 1 of failure 6 had been
+   dropped from the options when the charge tolerance was tightened.
+
+Fix
+   Every run sets trtol = 1 again, which keeps the steps short where the
+   reset starts. Every run that stopped now completes, and transients take
+   about 20 to 50% more CPU time.
+
+20. Latch-up rule at the VBP sink
+---------------------------------
+
+Failure
+   DRC reported LU.b twice at the ten-unit VBP sink.
+
+Cause
+   The units were stacked 52 um high between two substrate ties, in a
+   column too narrow for a tie at the side.
+
+Fix
+   A tie in the middle of the stack, five units on each side.
