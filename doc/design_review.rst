@@ -9,12 +9,16 @@ Design review
 -----------
 
 The plan was reviewed before design work by reviewers who worked failing cases
-by hand against the specification. Later reviews added the cases below R9. The
-table gives each finding's failing case, its severity, the fix or the reason
-for none, the test or run that covers it and its result so far. Results are
-schematic simulations with estimated wire loads, from the sign-off run of
-``signoff/onaratiopulse.toml`` or ``signoff/core.toml`` or the make target
-named; no figure here is from an extracted layout.
+by hand against the specification. Later reviews added the cases below R9:
+S, D and V from the first cut, F from the review of the first cut, L from the
+review of the plan for layout, model and logic. The table gives each finding's
+failing case, its severity, the fix or the reason for none, the test or run
+that covers it and its result. Unless a row says otherwise, results come from
+one ``make test`` run on a clean clone (the sign-off runs of
+``signoff/onaratiopulse.toml``, ``signoff/core.toml`` and
+``signoff/crossed.toml``), with the core simulated from its drawn layout,
+extracted with capacitance only, and the integrator, comparator and one-shot
+from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -36,17 +40,17 @@ named; no figure here is from an extracted layout.
        checked directly.
      - ``core_dc`` at the eight grid points at every corner (row
        core_tracking); ``make review-r1``
-     - 0.74% tt, 1.01% ss_cold, 2.29% ff_hot (limit 3%)
+     - 0.79% tt, 0.99% ss_cold, 1.81% ff_hot (limit 3%)
    * - R2
      - S2 regulation through a pMOS from VDD has no operating point at both
        ff_hot (0.25, 8 nA) and ss_cold (4, 25 nA).
      - high
-     - S2 is a flipped voltage follower: a 200 nA source from VDD and an nMOS
+     - S2 is a flipped voltage follower: a 215 nA source from VDD and an nMOS
        shunt driven from X through a pMOS follower; X decoupled to VSS.
      - ``make review-r2`` (V(S2) - V(X) and V(X) at both points, 1.14 and
        1.26 V); row core_tracking; row ripple
-     - S2 - X >= 0.27 V at every case; X = 0.26 V at ss_cold (4, 25 nA),
-       1.14 V, below the 0.3 V mirror compliance (see V3)
+     - X 0.31 V at ss_cold (4, 25 nA) at the trimmed code 20; S2 - X
+       0.148 V at sf 70 C (0.25, 8 nA), operating points (see F4)
    * - R3
      - Weak-inversion diodes below 4 UT: a mirror diode at 2.5 nA passes 0.95
        of its saturated current.
@@ -63,26 +67,31 @@ named; no figure here is from an extracted layout.
    * - R4
      - Trim range misses the cap corners combined with mismatch.
      - medium
-     - Gain-path devices enlarged; the range is checked by the mismatch run.
-       The run at ss_cold and the model statistics are not built yet.
-     - row trim_range (30 seeded samples at tt)
-     - 30 of 30 samples in range at tt; residual 0.57% worst
+     - Gain-path devices enlarged, and the DAC widened to 52 fixed and 64
+       reference units (F2). The model statistics are not built yet.
+     - rows trim_range and trim_residual (30 seeded samples at tt);
+       ``make mismatch-corners`` (ss_cold and ff_hot)
+     - 30 of 30 in range at tt, ss_cold and ff_hot; residual 0.75% worst
+       (tt)
    * - R5
      - The simulation count exceeds the CI time.
      - medium
      - Two whole periods per run from the DC point, 200 ns maximum step, a
        five-run trim search, units with shared nodes merged into m-instances.
      - every bench prints ``cpu_s``
-     - mismatch samples 41 to 58 s; single channel runs up to about 25 s;
-       ripple 120 to 125 s and start-up 112 to 239 s (limits 60 s, 30 s and
-       5 min)
+     - With trtol = 1 (F1) and eight runs sharing the cores: mismatch
+       samples 35 to 62 s; single channel runs about 15 s; ripple 143 to
+       147 s and start-up 268 to 304 s (limits 60 s, 30 s and 5 min). The
+       slowest mismatch sample and the ss_cold start-up are just over their
+       budgets; the whole CI took 17 min 45 s.
    * - R6
      - The drawn core had no port for the comparator bias.
      - medium
      - The core exports IBS, a 10 nA sink from the bias block.
-     - LVS of the core (not drawn yet); every channel bench runs with the
-       comparator biased through IBS
-     - channel benches pulse at every corner
+     - LVS of the drawn core with its IBS pin; every channel bench runs
+       with the comparator biased through IBS
+     - LVS match; channel benches pulse at every corner on the extracted
+       core
    * - R7
      - The window code wraps instead of saturating.
      - medium
@@ -96,13 +105,14 @@ named; no figure here is from an extracted layout.
        trim search compares neighbours.
      - ``core_dc`` prints the DAC steps; the channel bench prints the chosen
        code and ``td_ns``
-     - DNL <= 0.002 LSB tt; Td 83 ns at tt (41 ns detection, 42 ns pulse)
+     - DNL <= 0.001 LSB at every corner; Td 83 ns at tt (41 ns detection,
+       42 ns pulse), 119 ns at ss_cold
    * - R9
      - Flicker noise per device was understated.
      - low
      - Corrected figures; larger gain-path devices.
      - row noise at every corner
-     - -68.2 dB worst (ss_cold), limit -60 dB
+     - -68.2 dB worst (ss_cold), limit -60 dB, extracted core
    * - S1
      - The stability bench can pass at 45 degrees while the S2 loop has about
        18 degrees at ratio 0.25, because the loop's pole separation scales
@@ -111,15 +121,15 @@ named; no figure here is from an extracted layout.
      - The stability bench breaks every loop of the core at a MOS gate and
        reports the lowest margin over all six corners of the ratio grid.
      - row stability
-     - S2 loop 86 degrees at (0.25, 8 nA) tt; worst of all loops 57.2
-       degrees (output mirror, ss_cold)
+     - worst of all loops 56.3 degrees (ss_cold), 60.3 tt, 65.6 ff_hot;
+       schematic core (L1)
    * - D1
      - Loop devices at W/L = 400 miss by 22% at (1, 2 nA) and 28% at
        (0.25, 100 nA) at ff_hot.
      - high
      - Drain leakage of about 1 pA per um at 70 C; four 10u/1.5u fingers.
      - row core_tracking
-     - 2.29% at ff_hot
+     - 1.81% at ff_hot
    * - D2
      - pd_mirror gain at OUT = 0.3 V moves 0.2 to 0.45% from its value at
        0.75 V (budget 0.1%), and -1.7% at 100 nA at ff_hot.
@@ -142,7 +152,7 @@ named; no figure here is from an extracted layout.
      - medium
      - Latch-free one-shot on a hold capacitor.
      - row function at every corner
-     - 1.05% tt, 1.91% ff_hot
+     - 1.11% tt, 1.59% ff_hot
    * - D5
      - The ripple row read 1.18% at ff_hot (limit 1%).
      - medium
@@ -151,39 +161,138 @@ named; no figure here is from an extracted layout.
        for 50 to 80 us. The bench now skips two edges in both runs; the
        steady-state shift at ff_hot is about 0.05%.
      - row ripple
-     - 0.04% worst (ff_hot)
+     - 0.054% worst (ff_hot)
    * - V1
-     - A 25 mV supply step moves the rate about 2% for about 50 us, because
-       the ten source units couple VDD into S2, which has little
-       capacitance of its own.
+     - A 25 mV supply step moves the rate about 2% for about 50 us.
      - low
-     - None yet; a small capacitor from S2 to VREF would slow that step,
-       at the cost of S2 loop phase margin.
-     - row ripple (steady state); no row covers supply steps
-     - open
+     - Raised to F3 and fixed there.
+     - row supply_step
+     - see F3
    * - V2
      - The loop devices (60 um^2 each, D1) bring back the mismatch that R4
        removed: sigma of the ratio-1 gain is 2.1 to 2.3% with the comparator
        offset. At ss_cold with cap_wcs the channel runs at 0.8985 of ideal at
        code 15, so code 31 leaves 7.2% of headroom, 3.1 sigma.
      - medium
-     - None yet; the trim range would have to reach about 1.22, or the
-       loop devices grow at the cost of tracking error.
-     - 30-sample run at ss_cold (not built yet); row trim_range at tt
-     - open, listed in ``signoff/pending``
+     - Raised to F2 and fixed there.
+     - ``make mismatch-corners``
+     - see F2
    * - V3
      - Headroom rule 2 is broken at ss_cold, (4, 25 nA): X = 0.261 V leaves
        95 mV on mirror A's output cascode, 56 mV at code 31, where its two
        drains differ by 11 mV.
      - low
-     - None yet; the shunt stack could sit about 50 mV higher. The tracking
-       effect measured is 0.18%.
+     - Raised to F4 and fixed there.
      - rows ratio and core_tracking at ss_cold
-     - open, listed in ``signoff/pending``
+     - see F4
    * - V4
      - The start-up run at ff_hot took 313 to 405 s of CPU, over its 5 min
        budget, through a burst of 107 pulses while VREF is below 0.35 V.
      - low
      - The run ends at 2.4 ms, not 3 ms.
      - ``startup`` prints ``cpu_s``
-     - 239 s at ff_hot
+     - 268 s at ff_hot, 304 s at ss_cold with trtol = 1 (see R5)
+   * - F1
+     - A channel transient stopped at a legal operating point: sf, 1.14 V,
+       70 C, res wcs, cap bcs, I_A = 15 nA, I_B = 50 nA, code 15, 'timestep
+       too small' naming photodiode A's area diode at about 597 us. The
+       same stop hit the crossed corners sf 70 C and ff 70 C with res and
+       cap wcs.
+     - high
+     - The time step reached 40 to 110 ns while TRIP rose towards the
+       one-shot threshold, so one step spanned the whole self-timed reset,
+       Newton failed on it, and every shorter retry failed too. The
+       trtol = 1 of an earlier fix had been dropped from the options.
+       Every run sets it again (design failure 19).
+     - ``long_run`` (eight periods at 15 and 50 nA) at that corner, and
+       ``function`` at every crossed corner (``signoff/crossed.toml``)
+     - every run completes: long_run 1.29%, function_crossed 1.93% worst
+   * - F2
+     - At ss_cold with cap wcs, code 31 left 3.1 sigma of trim headroom;
+       the plan asks for 4 sigma at both cap corners.
+     - medium
+     - The DAC has 52 fixed and 64 reference units (0.8125 to 1.297 of
+       Iref, 147 units), centred so that both cap corners keep 4 sigma of
+       their own spread. Design failure 13.
+     - ``make mismatch-corners`` (30 seeded samples at ss_cold and ff_hot,
+       schematic); rows trim_range and trim_residual at tt
+     - ss_cold 30 of 30 in range, residual 0.73% worst, 16.0% headroom at
+       code 31 against a 3.79% spread (4.2 sigma); ff_hot 30 of 30,
+       residual 0.69%, 10.3% below ideal at code 0 against 2.27% (4.6
+       sigma)
+   * - F3
+     - A supply step moves the rate by several percent for tens of
+       microseconds, on a supply shared with logic.
+     - medium
+     - The VBP sink coupled the step into every pMOS source through its
+       output conductance. It is cascoded from VREF, the VBP diode carries
+       as much as the S2 source, the X capacitor is 0.6 pF, and the
+       level-shift followers have their drains on VREF. Design failure 17.
+     - row supply_step (the project's own): 50 mV VDD steps up and down
+       with 1 ns edges, r = 1, I_B = 2 nA, largest deviation of any period
+       from the settled period, at every corner, target 0.5%
+     - 0.20% worst (ss_cold); 6.8 to 8.6% before the fix (schematic)
+   * - F4
+     - X headroom at ss_cold (4, 25 nA) and the block budgets left open.
+     - low
+     - The S2 source is set between two limits: X at least 0.3 V at
+       ss_cold (4, 25 nA) and S2 - X at least 4 UT + 25 mV at 70 C
+       (0.25, 8 nA). Design failure 18. The block budgets (comparator
+       delay and power, one-shot delay, mirror compliance, cascode Vds)
+       are not touched by these fixes and stay listed with their figures
+       in ``signoff/pending``.
+     - row core_tracking; operating points at both cases; ``make
+       crossed-benches``
+     - X 0.31 V at ss_cold at code 20; S2 - X 0.148 V at sf 70 C
+       (operating points, schematic)
+   * - L1
+     - The loop-gain bench opens loops at named schematic instances, which
+       the flat extracted core lacks.
+     - high
+     - The stability bench swaps the core's schematic in for the
+       extraction that sign-off hands it; its row does not name the
+       extraction.
+     - row stability
+     - 56.3 degrees worst (ss_cold)
+   * - L2
+     - The planted M3 well fault edits a block that becomes only the LVS
+       reference once the core is drawn.
+     - high
+     - The circuit fault is now in the one-shot, which stays schematic:
+       the hold capacitor's sides lose their decimal point, so the reset
+       pulse grows a hundredfold. The layout fault swaps the drain straps
+       of trim bits 3 and 4 in the layout script.
+     - faults checks of ``signoff/onaratiopulse.toml`` (function_typ) and
+       ``signoff/core.toml`` (lvs)
+     - both caught
+   * - L3
+     - Magic extracts every finger and unit: 445 MOS devices against 89
+       schematic instances, about four times slower transients.
+     - high
+     - ``make extract`` merges devices of one size on the same four nets
+       into m-instances and keeps Magic's capacitance; sign-off compares
+       that netlist with the schematic (``extracted`` key).
+     - every bench prints ``cpu_s``; ``signoff sim ... function --corner
+       tt`` on both netlists
+     - 445 devices as 89 instances; function at tt 28.3 s extracted
+       against 25.9 s on the schematic, before trtol = 1
+   * - L4
+     - A 9-bit Gray counter wraps when Td falls below 59.6 ns.
+     - medium
+     - 10-bit Gray counter in the window counter.
+     - counter testbench (not built yet)
+     - not built yet
+   * - L5
+     - The model's Q leaves out the capacitance on CINT outside the
+       integrator.
+     - medium
+     - C_CINT from a small-signal run with every load attached.
+     - row model (not built yet)
+     - not built yet
+   * - C1
+     - The corners were closed at three locked corners only.
+     - medium
+     - 13 crossed corners in ``signoff/crossed.toml``; section 2.
+     - rows function_crossed, ratio_crossed and long_run; ``make
+       crossed-benches``
+     - all met; section 2

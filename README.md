@@ -6,12 +6,13 @@
 onaratiopulse is a ratiometric optical front end for a wearable patch, built on IHP SG13G2 low-voltage
 devices at 1.2 V. Two photodiode currents enter and one pulse train leaves, at a rate of
 
-    f = F0 * I_A / I_B        F0 = Iref / (C_int * dV) = 20 kHz at trim code 15
+    f = F0 * (I1 / Iref) * I_A / I_B     F0 = Iref / (C_int * dV) = 20 kHz     I1 = Iref * (52 + code) / 64
 
-Light-source drive and tissue loss that both wavelengths share cancel in the ratio, so no absolute
-converter sits behind either photodiode. Reset level, threshold and photodiode cathodes all hang on the
-quiet reference pin VREF, never on VDD. The circuit is hand-written SPICE on the kit's devices, and every
-figure below comes from ngspice with the kit's models.
+so trim code 12 gives exactly F0. Light-source drive and tissue loss that both wavelengths share cancel in the
+ratio, so no absolute converter sits behind either photodiode. Reset level, threshold and photodiode cathodes
+all hang on the quiet reference pin VREF, never on VDD. The circuit is hand-written SPICE on the kit's
+devices, the core is drawn in KLayout from a script, and every figure below comes from ngspice with the kit's
+models.
 
 ## 1. Block diagram
 
@@ -35,34 +36,59 @@ and a self-timed one-shot resets the capacitor and emits one PULSE.
 
 ## 2. Results
 
-The table below gives each locked row with the sign-off run that measured it. Every figure comes from
-the schematic with estimated wire loads. The core is not drawn yet, so no figure is from an extracted
-layout, and the rows that ask for one are met only on the schematic so far. Rows that miss their limit,
-and parts not built yet, are listed in `signoff/pending`.
+The table below gives each row with the sign-off run that measured it. Figures come from one run of
+`make test` on a clean clone (`.ci/run`, 17 min 45 s on 8 cores). The core (input mirrors, translinear
+loop, trim DAC and bias) is simulated from its drawn layout, extracted with capacitance only, and the
+integrator, comparator and one-shot from their schematics. Rows whose limit is the specification's are
+locked; supply_step and the crossed rows are the project's own. Parts not built yet are listed in
+`signoff/pending`.
 
 | row | figure | value | limit | worst corner | from | run |
 |---|---|---|---|---|---|---|
-| function_typ | tracking at code 15, r = 0.25 and 4 | 1.05% | 5% | tt | schematic | `signoff run signoff/onaratiopulse.toml` (bench function) |
-| function | the same, every corner | 1.91% | 5% | ff_hot | schematic | same run (function) |
-| ratio_typ | error after trim, r = 0.5 and 2 at 10 nA | 0.69% | 4% | tt | schematic | same run (channel) |
-| ratio | error after trim over the eight-point grid | 2.67% | 5% | ff_hot | schematic | same run (channel) |
+| function_typ | tracking at code 15, r = 0.25 and 4 | 1.11% | 5% | tt | extracted core | `signoff run signoff/onaratiopulse.toml` (bench function) |
+| function | the same, every corner | 1.59% | 5% | ff_hot | extracted core | same run (function) |
+| ratio_typ | error after trim, r = 0.5 and 2 at 10 nA | 0.53% | 4% | tt | extracted core | same run (channel) |
+| ratio | error after trim over the eight-point grid | 2.20% | 5% | ff_hot | extracted core | same run (channel) |
 | trim_range | samples in trim range, 30 seeded samples | 30 of 30 | all | tt | schematic | same run (mismatch) |
-| trim_residual | residual after trim, 30 seeded samples | 0.57% | 1% | tt | schematic | same run (mismatch) |
-| ripple | rate shift, 50 mV 1 MHz square on VDD | 0.04% | 1% | ff_hot | schematic | same run (ripple) |
-| temperature | drift 0 to 70 C after a 27 C trim | 0.18% | 3% | tt | schematic | same run (temperature) |
-| noise | relative output current noise, 0.5 to 10 Hz, .noise estimate | -68.2 dB | -60 dB | ss_cold | schematic | same run (noise) |
-| power | I_A = I_B = 100 nA | 2.95 uW | 7 uW | tt | schematic | same run (power) |
-| stability | lowest phase margin, eight loops, six grid corners | 57.2 deg | 45 deg | ss_cold | schematic | same run (stability) |
-| startup | settling after power-up | 1.08 ms | 2 ms | ss_cold | schematic | same run (startup) |
-| ratio_stretch | grid error held to 2.5% (stretch) | 2.67% | 2.5% | ff_hot | schematic | same run (channel), missed |
-| low_light | ratio 1 at 500 pA, 0 to 40 C (stretch) | 0.15% | 5% | tt | schematic | same run (temperature) |
-| core_tracking | core alone over the grid | 2.29% | 3% | ff_hot | schematic | `signoff run signoff/core.toml` (core_dc); open until the core is drawn |
+| trim_residual | residual after trim, 30 seeded samples | 0.75% | 1% | tt | schematic | same run (mismatch) |
+| ripple | rate shift, 50 mV 1 MHz square on VDD | 0.054% | 1% | ff_hot | extracted core | same run (ripple) |
+| temperature | drift 0 to 70 C after a 27 C trim | 0.25% | 3% | tt | extracted core | same run (temperature) |
+| noise | relative output current noise, 0.5 to 10 Hz, .noise estimate | -68.2 dB | -60 dB | ss_cold | extracted core | same run (noise) |
+| power | I_A = I_B = 100 nA | 3.15 uW | 7 uW | tt | extracted core | same run (power) |
+| stability | lowest phase margin, eight loops, six grid corners | 56.3 deg | 45 deg | ss_cold | schematic | same run (stability) |
+| startup | settling after power-up | 1.10 ms | 2 ms | ss_cold | extracted core | same run (startup) |
+| supply_step | worst period after 50 mV VDD steps, r = 1, 2 nA | 0.20% | 0.5% | ss_cold | extracted core | same run (supply_step) |
+| ratio_stretch | grid error held to 2.5% (stretch) | 2.20% | 2.5% | ff_hot | extracted core | same run (channel) |
+| low_light | ratio 1 at 500 pA, 0 to 40 C (stretch) | 0.075% | 5% | tt | extracted core | same run (temperature) |
+| core_tracking | core alone over the grid | 1.81% | 3% | ff_hot | extracted core | `signoff run signoff/core.toml` (core_dc) |
+| core DRC, LVS | kit DRC deck, Magic and netgen | 0 errors, match | | | layout | same run (drc, lvs) |
+| core area | reported, not bound | 110 840 um^2 | | | layout | same run (lvs) |
+| function_crossed | tracking at code 15 at 13 crossed corners | 1.93% | 5% | sf 1.26 V 70 C | extracted core | `signoff run signoff/crossed.toml` (function) |
+| ratio_crossed | error after trim over the grid | 2.28% | 5% | sf 1.26 V 70 C | extracted core | same run (channel) |
+| long_run | six periods at 15 and 50 nA | 1.29% | 5% | sf 1.14 V 70 C, res wcs, cap bcs | extracted core | same run (long_run) |
 | model, counter, flow rows | not built yet | | | | | listed in `signoff/pending` |
 
-The measured dead time at typical is 83 ns (41 ns detection delay and 42 ns pulse width, channel bench).
-The figure below shows the error at every grid point and corner.
+The stability row runs on the core's schematic, because the loops are opened at named schematic devices,
+and the mismatch rows run on the schematic, as the specification defines them. The dead time at typical is
+83 ns (41 ns detection delay and 42 ns pulse width), and 119 ns at ss_cold (channel bench). The trim
+search chose code 13 at tt, 20 at ss_cold and 6 at ff_hot. The figure below shows the error at every grid
+point and corner.
 
 ![rate error over the ratio grid](doc/ratio_error.png)
+
+The mismatch spread at the cap corners is recorded by `make mismatch-corners` (30 seeded samples each,
+schematic). Both corners had every sample in trim range, as the table below shows.
+
+| corner | in range | worst residual | spread of the rate at the end code | headroom at that code |
+|---|---|---|---|---|
+| ss_cold (cap wcs) | 30 of 30 | 0.73% | 3.79% (code 31) | 16.0%, 4.2 sigma |
+| ff_hot (cap bcs) | 30 of 30 | 0.69% | 2.27% (code 0) | 10.3%, 4.6 sigma |
+
+The core is drawn by `layout/core.py` as one common-centroid block, shown below (516 x 215 um). The MIM
+capacitors sit along the bottom edge, the trim DAC's 147 unit rows and their cascodes above them, the three
+photocurrent mirrors and the translinear quad along the top, and the bias devices at the right.
+
+![drawn core](doc/core_layout.png)
 
 ## 3. Use
 
@@ -76,10 +102,15 @@ Two commands do all the set-up on a fresh clone:
 
 | command     | what it does |
 |-------------|--------------|
-| `make run`  | installs the Python packages, then simulates the whole channel at typical and prints the rate at ratios 0.25, 1 and 4 |
-| `make test` | installs the Python packages, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and runs the unit tests |
+| `make run`  | installs the Python packages, draws and extracts the core, then simulates the whole channel at typical and prints the rate at ratios 0.25, 1 and 4 |
+| `make test` | installs the Python packages, draws and extracts the core, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and runs the unit tests |
 
-`.ci/run` installs the system packages and calls `make test`. The design-review runs are
+`.ci/run` installs the system packages and calls `make test`. `make layout` builds
+`build/layout/core.gds` with the KLayout Python module (`$PYTHON_EXE`), and `make extract` runs
+`signoff extract` and merges the parallel fingers and units of Magic's netlist into m-instances
+(`build/extracted/core_merged.spice`, 445 devices as 89 instances), which the channel configurations
+simulate. Records too long for CI are `make mismatch-corners` and `make crossed-benches` (the trimmed
+grid, every loop's margin and the core alone at the 13 crossed corners). The design-review runs are
 `make review-r1`, `make review-r2` and `make review-r3`.
 
 ## 4. Layout of the repository
@@ -89,9 +120,10 @@ The files are arranged as follows.
 | folder          | contents |
 |-----------------|----------|
 | `spice/`        | one subcircuit per block, and the `core` and `channel` levels |
+| `layout/`       | the core's layout script and its picture generator |
 | `benches/`      | ngspice decks and command benches, one per sign-off figure |
 | `onaratiopulse/`| the pulse-rate estimator, the loop-gain probe and the code shared by the benches |
-| `signoff/`      | sign-off configurations, the locked limits and the pending list |
+| `signoff/`      | sign-off configurations (channel, drawn core, crossed corners), the locked limits and the pending list |
 | `review/`       | design-review runs outside sign-off |
 | `tests/`        | unit tests, their cases and the planted faults |
 | `doc/`          | datasheet, design review and design failures |
