@@ -19,6 +19,13 @@ LOOPS = [
 # the six corners of the allowed ratio region, (ratio, I_B)
 GRID = [(0.25, 8e-9), (0.25, 100e-9), (1, 2e-9), (1, 100e-9), (4, 2e-9), (4, 25e-9)]
 SWEEP = "dec 10 0.01 1g"
+
+# Typical levels of the core's high-impedance nets. With a loop opened, the DC
+# solution at ss, 1.26 V, 0 C, (1, 100 nA) failed through gmin and source
+# stepping; these starting values guide it, and are released once it is found.
+NODESETS = (".nodeset v(xdut.sum)=0.49 v(xdut.ib)=0.45 v(xdut.ia)=0.45 v(xdut.vgi)=0.1 v(xdut.vcn)=0.32"
+            " v(xdut.xloop.p)=0.65 v(xdut.xloop.q)=0.63 v(xdut.xloop.s2)=0.9 v(xdut.xloop.outin)=0.65"
+            " v(pda)=0.45 v(pdb)=0.45 v(iref)=0.5")
 TESTBENCH = spicerun.ROOT / "benches" / "channel_tb.spice"
 
 
@@ -41,6 +48,7 @@ ac {SWEEP}
 wrdata point{index}_amp.ac {source}""")
     return f"""
 .include "{TESTBENCH}"
+{NODESETS}
 .param ia=10n ib=10n code=15 {loopgain.VOLTAGE_PARAM}=1 {loopgain.CURRENT_PARAM}=0
 VDDSRC   supply    0     {{vdd}}
 VREFSRC  vref_src  0     {{vref}}

@@ -217,8 +217,8 @@ from their schematics.
      - ``make mismatch-corners`` (30 seeded samples at ss_cold and ff_hot,
        schematic); rows trim_range and trim_residual at tt
      - ss_cold 30 of 30 in range, residual 0.73% worst, 16.0% headroom at
-       code 31 against a 3.79% spread (4.2 sigma); ff_hot 30 of 30,
-       residual 0.69%, 10.3% below ideal at code 0 against 2.27% (4.6
+       code 31 against a 3.62% spread (4.4 sigma); ff_hot 30 of 30,
+       residual 0.87%, 10.3% below ideal at code 0 against 2.58% (4.0
        sigma)
    * - F3
      - A supply step moves the rate by several percent for tens of

@@ -211,8 +211,9 @@ Cause
 
 Fix
    52 fixed and 64 reference units: the range is 0.8125 to 1.297 of Iref,
-   code 12 gives exactly Iref, and the array has 147 units. The bias devices
-   on VGI were narrowed by the same current ratio.
+   code 12 gives exactly Iref, and the array has 147 units. The comparator
+   bias sink on VGI was narrowed by the same current ratio. Both cap corners
+   now keep at least 4.0 times their own spread (``make mismatch-corners``).
 
 14. Wiring on the integrating node
 ----------------------------------

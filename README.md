@@ -81,8 +81,8 @@ schematic). Both corners had every sample in trim range, as the table below show
 
 | corner | in range | worst residual | spread of the rate at the end code | headroom at that code |
 |---|---|---|---|---|
-| ss_cold (cap wcs) | 30 of 30 | 0.73% | 3.79% (code 31) | 16.0%, 4.2 sigma |
-| ff_hot (cap bcs) | 30 of 30 | 0.69% | 2.27% (code 0) | 10.3%, 4.6 sigma |
+| ss_cold (cap wcs) | 30 of 30 | 0.73% | 3.62% (code 31) | 16.0% above ideal, 4.4 sigma |
+| ff_hot (cap bcs) | 30 of 30 | 0.87% | 2.58% (code 0) | 10.3% below ideal, 4.0 sigma |
 
 The core is drawn by `layout/core.py` as one common-centroid block, shown below (516 x 215 um). The MIM
 capacitors sit along the bottom edge, the trim DAC's 147 unit rows and their cascodes above them, the three
