@@ -296,3 +296,107 @@ from their schematics.
      - rows function_crossed, ratio_crossed and long_run; ``make
        crossed-benches``
      - all met; section 2
+
+2. Crossed corners
+------------------
+
+The channel was run once at every crossing that the specification's ranges
+allow, besides the three locked corners: VREF 0.9 V throughout, and res and
+cap typical unless the name says otherwise. The table gives, at each crossing,
+the tracking error at code 15 (``function``), the trimmed error over the
+eight-point grid with the code chosen (``channel``), the lowest phase margin of
+the eight loops (``stability``) and the core's own tracking (``core_dc``).
+Limits are 5%, 5%, 45 degrees and 3%. The function figures come from the
+sign-off run of ``signoff/crossed.toml``, the others from ``make
+crossed-benches``, both on the extracted core except stability, which runs on
+the core's schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 18 14 14
+
+   * - Crossing
+     - function
+     - channel (code)
+     - stability
+     - core_dc
+   * - ss, 1.26 V, 0 C
+     - 1.17%
+     - 1.61% (13)
+     - 53.9 deg
+     - 0.99%
+   * - ff, 1.14 V, 70 C
+     - 1.42%
+     - 2.26% (13)
+     - 67.9 deg
+     - 1.81%
+   * - sf, 1.14 V, 0 C
+     - 1.16%
+     - 1.34% (13)
+     - 56.0 deg
+     - 0.86%
+   * - sf, 1.26 V, 0 C
+     - 1.15%
+     - 1.34% (13)
+     - 56.0 deg
+     - 0.87%
+   * - sf, 1.14 V, 70 C
+     - 1.86%
+     - 2.51% (13)
+     - 61.8 deg
+     - 1.68%
+   * - sf, 1.26 V, 70 C
+     - 1.93%
+     - 2.28% (12)
+     - 61.8 deg
+     - 1.69%
+   * - fs, 1.14 V, 0 C
+     - 1.07%
+     - 1.55% (13)
+     - 60.2 deg
+     - 0.85%
+   * - fs, 1.26 V, 0 C
+     - 1.03%
+     - 1.16% (13)
+     - 60.2 deg
+     - 0.86%
+   * - fs, 1.14 V, 70 C
+     - 1.13%
+     - 2.05% (13)
+     - 65.8 deg
+     - 1.15%
+   * - fs, 1.26 V, 70 C
+     - 1.08%
+     - 1.90% (13)
+     - 65.8 deg
+     - 1.15%
+   * - ff, 1.26 V, 70 C, res and cap wcs
+     - 1.58%
+     - 1.99% (19)
+     - 69.8 deg
+     - 1.81%
+   * - ss, 1.14 V, 0 C, res and cap bcs
+     - 1.20%
+     - 1.04% (7)
+     - 51.1 deg
+     - 0.99%
+   * - sf, 1.14 V, 70 C, res wcs, cap bcs
+     - 1.89%
+     - 2.03% (6)
+     - 59.3 deg
+     - 1.68%
+
+Three kinds of case failed on the way, and each is kept as a row of
+``signoff/crossed.toml``:
+
+- Transients stopped at reset edges at sf 70 C and at ff 70 C with res and cap
+  wcs (F1). The function bench runs at every crossing (row function_crossed),
+  the grid at sf, 1.26 V, 70 C (row ratio_crossed), and eight periods at 15
+  and 50 nA at the corner first reported (row long_run).
+- With the S2 source first raised for X headroom, the core tracked 3.6% off at
+  sf 70 C (F4). The final source current holds it at 1.7%.
+- The operating point of an opened loop failed to converge at ss, 1.26 V, 0 C,
+  (1, 100 nA), so the stability bench stopped there. The bench now gives the
+  core's high-impedance nets nodesets at their typical levels, which leave the
+  solution unchanged (the locked corners read 60.3, 56.3 and 65.6 degrees
+  with and without them). Row stability_crossed runs at that crossing.

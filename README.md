@@ -66,6 +66,7 @@ locked; supply_step and the crossed rows are the project's own. Parts not built 
 | function_crossed | tracking at code 15 at 13 crossed corners | 1.93% | 5% | sf 1.26 V 70 C | extracted core | `signoff run signoff/crossed.toml` (function) |
 | ratio_crossed | error after trim over the grid | 2.28% | 5% | sf 1.26 V 70 C | extracted core | same run (channel) |
 | long_run | six periods at 15 and 50 nA | 1.29% | 5% | sf 1.14 V 70 C, res wcs, cap bcs | extracted core | same run (long_run) |
+| stability_crossed | lowest phase margin, eight loops, six grid corners | 53.9 deg | 45 deg | ss 1.26 V 0 C | schematic | same run (stability) |
 | model, counter, flow rows | not built yet | | | | | listed in `signoff/pending` |
 
 The stability row runs on the core's schematic, because the loops are opened at named schematic devices,
