@@ -80,10 +80,11 @@ from their schematics.
        five-run trim search, units with shared nodes merged into m-instances.
      - every bench prints ``cpu_s``
      - With trtol = 1 (F1) and eight runs sharing the cores: mismatch
-       samples 35 to 62 s; single channel runs about 15 s; ripple 143 to
-       147 s and start-up 268 to 304 s (limits 60 s, 30 s and 5 min). The
-       slowest mismatch sample and the ss_cold start-up are just over their
-       budgets; the whole CI took 17 min 45 s.
+       samples 36 to 56 s; single channel runs about 10 s; ripple 144 to
+       154 s and start-up 226 to 271 s (limits 60 s, 30 s and 5 min); the
+       whole CI took 15 min 9 s. An earlier run of the same circuit took up
+       to 62 s for one sample and 304 s for the ss_cold start-up, so the
+       margin on those two budgets is thin.
    * - R6
      - The drawn core had no port for the comparator bias.
      - medium
@@ -191,7 +192,7 @@ from their schematics.
      - low
      - The run ends at 2.4 ms, not 3 ms.
      - ``startup`` prints ``cpu_s``
-     - 268 s at ff_hot, 304 s at ss_cold with trtol = 1 (see R5)
+     - 226 to 271 s with trtol = 1 (see R5)
    * - F1
      - A channel transient stopped at a legal operating point: sf, 1.14 V,
        70 C, res wcs, cap bcs, I_A = 15 nA, I_B = 50 nA, code 15, 'timestep

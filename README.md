@@ -37,7 +37,7 @@ and a self-timed one-shot resets the capacitor and emits one PULSE.
 ## 2. Results
 
 The table below gives each row with the sign-off run that measured it. Figures come from one run of
-`make test` on a clean clone (`.ci/run`, 17 min 45 s on 8 cores). The core (input mirrors, translinear
+`make test` on a clean clone (`.ci/run`, 15 min 9 s on 8 cores). The core (input mirrors, translinear
 loop, trim DAC and bias) is simulated from its drawn layout, extracted with capacitance only, and the
 integrator, comparator and one-shot from their schematics. Rows whose limit is the specification's are
 locked; supply_step and the crossed rows are the project's own. Parts not built yet are listed in
