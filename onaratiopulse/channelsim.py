@@ -5,6 +5,7 @@
 
 from . import pulserate, spicerun
 
+IREF = 10e-9               # A, the bench source
 F0 = 20e3                  # Iref / (C_int * dV) at ratio 1, Hz
 PERIODS = 2                # whole periods measured in every run
 SKIP = 0                   # the run starts at its DC point with CINT at VREF

@@ -99,9 +99,10 @@ def simulate(name, body, netlist=None, schematic_core=False):
         netlist.write_text(netlist_text(schematic_core))
     lines = [f"* {name}", f'.include "{environment("SIGNOFF_HEADER")}"', f'.include "{netlist}"', body, ".end", ""]
     deck.write_text("\n".join(lines))
+    # stderr is kept apart, because its notes can land inside a printed value
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdin=subprocess.DEVNULL,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
-    log = done.stdout
+                          stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, errors="replace")
+    log = done.stdout + "\n" + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:
         raise SimulationError(f"ngspice exited with {done.returncode} on {deck}")
