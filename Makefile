@@ -8,7 +8,7 @@ CONFIGS    := signoff/onaratiopulse.toml signoff/core.toml signoff/crossed.toml
 export PYTHONPATH := $(CURDIR)
 
 .PHONY: setup run test pytest signoff pending layout layout-plot extract mismatch-corners crossed-benches \
-        review-r1 review-r2 review-r3 clean
+        mismatch-tt datasheet-runs model-records datasheet-plots review-r1 review-r2 review-r3 clean
 
 # ------------------------------------------------------------------------------
 # set-up
@@ -69,6 +69,24 @@ pending:
 mismatch-corners: setup extract
 	$(SIGNOFF) sim signoff/onaratiopulse.toml mismatch --corner ss_cold --samples 30 --out build/mismatch_ss_cold
 	$(SIGNOFF) sim signoff/onaratiopulse.toml mismatch --corner ff_hot --samples 30 --out build/mismatch_ff_hot
+
+mismatch-tt: setup extract
+	$(SIGNOFF) sim signoff/onaratiopulse.toml mismatch --corner tt --samples 30 -j 8 --out build/mismatch_tt
+
+# ------------------------------------------------------------------------------
+# datasheet: bench runs at the three corners, model records and curves
+# ------------------------------------------------------------------------------
+datasheet-runs: setup extract
+	$(SIGNOFF) sim signoff/onaratiopulse.toml channel model --corner tt,ss_cold,ff_hot -j 6 --out build/datasheet
+	$(SIGNOFF) sim signoff/onaratiopulse.toml temperature --corner tt --out build/datasheet_temperature
+
+# Linearity over the full grid, trim statistics of 1000 instances and window-code
+# histograms, all on the model; needs datasheet-runs and mismatch-tt.
+model-records:
+	$(PYTHON) -m onaratiopulse.records build/datasheet build/mismatch_tt doc
+
+datasheet-plots:
+	$(PYTHON) doc/plot_datasheet.py build/datasheet build/datasheet_temperature doc
 
 # every crossed corner: the trimmed grid, every loop's margin and the core alone
 CROSSED := ss_cold_high,ff_hot_low,sf_cold_low,sf_cold_high,sf_hot_low,sf_hot_high,fs_cold_low
