@@ -8,7 +8,7 @@ CONFIGS    := signoff/onaratiopulse.toml signoff/core.toml signoff/crossed.toml
 export PYTHONPATH := $(CURDIR)
 
 .PHONY: setup run test pytest signoff pending layout layout-plot extract mismatch-corners crossed-benches \
-        review-r1 review-r2 review-r3 clean
+        counter cosim review-r1 review-r2 review-r3 clean
 
 # ------------------------------------------------------------------------------
 # set-up
@@ -77,6 +77,21 @@ CROSSED := $(CROSSED),fs_cold_high,fs_hot_low,fs_hot_high,ff_hot_rc_wcs,ss_cold_
 crossed-benches: setup extract
 	$(SIGNOFF) sim signoff/crossed.toml channel stability core_dc --corner $(CROSSED) \
 	    --out build/crossed_benches
+
+# ------------------------------------------------------------------------------
+# window counter: lint and testbenches by hand, then the channel's PULSE into
+# the counter through d_cosim, one 16-cycle window at typical
+# ------------------------------------------------------------------------------
+counter:
+	$(PYTHON) benches/counter.py
+
+# The wrapper goes first, so that the counter takes its timescale.
+build/cosim/counter_cosim.vvp: benches/counter_cosim.sv rtl/window_counter.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -o $@ $^
+
+cosim: setup extract build/cosim/counter_cosim.vvp
+	$(SIGNOFF) sim benches/cosim.toml cosim --corner tt
 
 # ------------------------------------------------------------------------------
 # design-review runs

@@ -123,8 +123,53 @@ def core_dc():
     print(f"dnl_lsb = {abs(pulserate.worst(steps)[1]):.4f}")
 
 
+COSIM_WINDOW_CLKS = 16     # counter_cosim.sv
+COSIM_STROBE_DELAY = 2     # clk edges from a window's last to its valid
+BRIDGE_DELAY = 10e-9       # bridges and d_cosim together, with margin
+
+
+def cosim_edges(name, threshold):
+    times, volts = pulserate.read_record(folder() / f"cosim.{name}")
+    return pulserate.crossings(times, volts, threshold)[0]
+
+
+def cosim():
+    logic = float(os.environ["SIGNOFF_VDD"]) / 2
+    releases = cosim_edges("rst", logic)
+    if len(releases) != 1:
+        raise pulserate.RecordError(f"rst_n rises {len(releases)} times, not once")
+    release = releases[0]
+    clock = [time for time in cosim_edges("clk", logic) if time > release]
+    if len(clock) < COSIM_WINDOW_CLKS + COSIM_STROBE_DELAY:
+        raise pulserate.RecordError(f"record truncated: {len(clock)} clk edges after the release")
+    window_end = clock[COSIM_WINDOW_CLKS - 1]
+    strobe_edge = clock[COSIM_WINDOW_CLKS + COSIM_STROBE_DELAY - 1]
+
+    strobes = cosim_edges("valid", 0.5)
+    if len(strobes) != 1 or not strobe_edge < strobes[0] < strobe_edge + BRIDGE_DELAY:
+        raise pulserate.RecordError(f"valid rose at {strobes} s, not once just after the clk edge at {strobe_edge:.9g} s")
+
+    times, count = pulserate.read_record(folder() / "cosim.count")
+    at = next((index for index, time in enumerate(times) if time > strobes[0] + BRIDGE_DELAY), None)
+    if at is None:
+        raise pulserate.RecordError("the record ends at the valid strobe")
+    code = count[at]
+    if abs(code - round(code)) > 1e-3:
+        raise pulserate.RecordError(f"the code reads {code:.4f}, between two counts")
+
+    times, volts = pulserate.read_record(folder() / "cosim.pulse")
+    edges = pulserate.rising_edges(times, volts)
+    pulses = [time for time in edges if release < time <= window_end]
+    margin = min(abs(time - boundary) for time in edges for boundary in (release, window_end))
+    print(f"pulses = {len(pulses)}")
+    print(f"code = {round(code)}")
+    print(f"miscount = {abs(round(code) - len(pulses))}")
+    print(f"window_us = {1e6 * (window_end - release):.3f}")
+    print(f"edge_margin_us = {1e6 * margin:.3f}")
+
+
 BENCHES = {"function": function, "long_run": long_run, "ripple": ripple, "startup": startup,
-           "supply_step": supply_step, "core_dc": core_dc,
+           "supply_step": supply_step, "core_dc": core_dc, "cosim": cosim,
            "noise": lambda: None, "power": lambda: None}
 
 
