@@ -281,15 +281,19 @@ from their schematics.
      - A 9-bit Gray counter wraps when Td falls below 59.6 ns.
      - medium
      - 10-bit Gray counter in the window counter.
-     - counter testbench (not built yet)
-     - not built yet
+     - row counter_bench: PULSE at 30 ns high and 30 ns low for a whole
+       window (651 042 pulses), and windows of 4095, 4096 and 9050
+     - met: reads 4095, no mismatch
    * - L5
      - The model's Q leaves out the capacitance on CINT outside the
        integrator.
      - medium
-     - C_CINT from a small-signal run with every load attached.
-     - row model (not built yet)
-     - not built yet
+     - C_CINT from a small-signal run on CINT in the whole channel, with
+       the extracted core's output, the comparator's input, the reset
+       switch and the wire loads attached, averaged over the ramp. The
+       core's output alone adds 20.2 fF (model bench, tt).
+     - row model at every corner
+     - met: 0.28% worst (ff_hot), C_CINT 1.679 pF at tt
    * - C1
      - The corners were closed at three locked corners only.
      - medium

@@ -343,3 +343,49 @@ Cause
 
 Fix
    A tie in the middle of the stack, five units on each side.
+
+21. Solver notes inside printed values
+--------------------------------------
+
+Failure
+   The model bench stopped at ff_hot on a missing loop-gain table value.
+   The log held the line 'table_7_4 = 2.609E-Note: Starting dynamic gmin
+   stepping'.
+
+Cause
+   ngspice writes its notes to stderr, which the benches read together with
+   stdout, and a note landed in the middle of an echoed value.
+
+Fix
+   The benches keep stderr apart and append it after stdout. The failure
+   patterns are still searched in both.
+
+22. Operating point of the detached channel
+-------------------------------------------
+
+Failure
+   At ss_cold the model bench's run that measures the core's output
+   capacitance stopped with 'timestep too small' in its operating point.
+
+Cause
+   CINT, cut off from the core in that run, was held at mid swing through
+   1 GOhm only, so the operating point with the comparator and one-shot
+   attached had no well-defined solution.
+
+Fix
+   CINT is held at mid swing through 1 Ohm in that small-signal run. The
+   dead-time transients keep the core's measured output resistance.
+
+23. Whole-chain co-simulation too long
+--------------------------------------
+
+Failure
+   The first run of the channel into the counter through d_cosim, with a
+   32-cycle window (1.03 ms transient), took 179 s of CPU. It counted 75
+   pulses and read code 75.
+
+Cause
+   The length of the transient on transistors.
+
+Fix
+   A 16-cycle window at the 32.768 kHz clock, which takes 81 s.

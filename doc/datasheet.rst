@@ -1,0 +1,379 @@
+.. ------------------------------------------------------------------------------
+.. datasheet.rst       onaratiopulse analog IP datasheet
+.. ------------------------------------------------------------------------------
+
+onaratiopulse: ratio-to-rate optical front end
+==============================================
+
+1. Description
+--------------
+
+onaratiopulse turns two photodiode currents into one pulse train whose rate is
+proportional to their ratio,
+
+.. code-block:: text
+
+   f = F0 * (I1 / Iref) * I_A / I_B     F0 = Iref / (C_int * dV) = 20 kHz
+   I1 = Iref * (52 + code) / 64        code 12 gives I1 = Iref
+
+Light-source drive and tissue loss that both wavelengths share cancel in the
+ratio, so no absolute converter sits behind either photodiode. The reset
+level, the comparator threshold and both photodiode cathodes are taken from the
+quiet reference pin VREF and never from VDD. A window counter turns the pulse
+train into a 12-bit code per 39.06 ms window. The IP is built on IHP SG13G2
+low-voltage devices at 1.2 V. The analog part is hand-written SPICE, and its
+core (input mirrors, translinear loop, trim DAC and bias) is drawn as one
+common-centroid block.
+
+The photocurrents enter cascoded nMOS mirrors, whose outputs, together with I1
+from the trim DAC, sink current from a four-transistor pMOS translinear loop
+in the alternating topology. The paired devices share their sources, so body
+effect cancels. The loop sources Iout = I1 * I_A / I_B into an nMOS output
+mirror that discharges the integrating capacitor from VREF towards
+VTH = 2/3 VREF. A five-transistor OTA with an inverter detects the crossing,
+and a self-timed one-shot resets the capacitor and emits one PULSE. The block
+diagram is shown below.
+
+.. code-block:: text
+
+    VREF ──┬───────────────┬────────────────┬──────────────────────┬──────────────────────────┐
+           │ cathode       │ cathode        │ S1                   │ reset level              │ divider
+         [PD_A]          [PD_B]             │                      │                          │
+           │ PDA           │ PDB     ┌──────┴───────────┐   ┌──────┴────────┐          ┌──────┴──────┐
+      ┌────┴──────┐   ┌────┴──────┐  │ tl_loop          │   │ integrator    │   VTH    │ comparator  │
+      │ pd_mirror ├IA─► pd_mirror ├IB► M1..M4, S2 shunt ├Iout► C_int, reset ├─CINT────► OTA, inverter├─TRIP─┐
+      └───────────┘   └───────────┘  │ output mirror    │   └──────▲────────┘          └─────────────┘      │
+    IREF ─► trim_dac ─────────────I1─►                  │          │ RSTB                                    │
+    TRIM[4:0] ─┘    bias: VCN, VBP, IBS └─────────────┘          └──────────── oneshot ◄──────────────────┘
+                                                                                  │ PULSE ─► window_counter ─► code[11:0]
+
+2. Pins
+-------
+
+The analog channel has the pins below. The photodiodes are external, each
+with its cathode on VREF and its anode on PDA or PDB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 50
+
+   * - Pin
+     - Type
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.2 V supply and ground
+   * - VREF
+     - reference
+     - 0.9 V quiet reference: reset level, threshold divider, photodiode
+       cathodes, translinear loop sources
+   * - IREF
+     - current input
+     - sinks the 10 nA reference current
+   * - PDA, PDB
+     - current input
+     - photodiode anodes, I_A and I_B from 2 to 100 nA
+   * - TRIM4 to TRIM0
+     - digital input
+     - trim code, static VDD logic
+   * - PULSE
+     - digital output
+     - one pulse of 30 to 60 ns per conversion, VDD logic
+
+The window counter (``rtl/window_counter.sv``) has the ports below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 50
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 32.768 kHz window clock
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - pulse
+     - input
+     - PULSE from the channel, asynchronous to clk
+   * - code[11:0]
+     - output
+     - pulse count of the last whole window, held at 4095 above full scale
+   * - valid
+     - output
+     - high for one clk cycle when code is loaded
+
+3. Operating conditions
+-----------------------
+
+Every figure in this datasheet holds over the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 10
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply VDD
+     - 1.14
+     - 1.2
+     - 1.26
+     - V
+   * - Reference VREF
+     -
+     - 0.9
+     -
+     - V
+   * - Temperature
+     - 0
+     - 27
+     - 70
+     - C
+   * - Photocurrents I_A, I_B
+     - 2
+     -
+     - 100
+     - nA
+   * - Ratio I_A / I_B
+     - 0.25
+     -
+     - 4
+     -
+   * - Reference current Iref
+     -
+     - 10
+     -
+     - nA
+   * - Window clock clk
+     -
+     - 32.768
+     -
+     - kHz
+
+The process corners are tt at 1.2 V and 27 C, ss at 1.14 V and 0 C with
+resistors, capacitors and bipolars at their worst case (ss_cold), and ff at
+1.26 V and 70 C at their best case (ff_hot). Thirteen crossed corners are run
+as well (design review, section 2).
+
+4. Electrical characteristics
+-----------------------------
+
+The table below holds every row of the specification and the project's own
+rows, with the least, typical (tt) and greatest value over the corners at
+which each was measured. Values come from one ``make test`` run on a clean
+clone. The core is simulated from its drawn layout, extracted with
+capacitance only, and the integrator, comparator and one-shot from their
+schematics. The mismatch rows run 30 seeded samples on the schematic, as the
+specification defines them, and the loop-gain bench opens its loops at named
+schematic devices.
+
+.. include:: characteristics.rst
+
+The following figures come from the same run (channel and model benches).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 10
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+   * - Dead time Td (detection and pulse)
+     - 83
+     - 119
+     - 70
+     - ns
+   * - Trim code chosen at ratio 1, 10 nA
+     - 13
+     - 20
+     - 6
+     -
+   * - Model against transistors, ratios 0.25 and 4
+     - 0.12
+     - 0.13
+     - 0.28
+     - %
+
+5. Trim
+-------
+
+The trim DAC adds 0 to 31 units of Iref/64 to 52 fixed units, so the
+channel's gain runs from 0.8125 to 1.297 of nominal, and code 12 is nominal.
+Each branch is steered between the loop and a dump on VREF, so every unit
+stays saturated. The trim code is chosen at ratio 1 and I_B = 10 nA by
+interpolating between the rates at codes 0 and 31, then simulating that code
+and its two neighbours and keeping the best. One LSB is 1.5% of the rate.
+
+6. Model
+--------
+
+The Python model (``onaratiopulse/model.py``) computes the rate as
+
+.. code-block:: text
+
+   f    = 1 / (Q / Iout + Td)            Q  = C_CINT * (VREF - VTH)
+   Iout = Iref * (g0 + u * code) * (I_A / I_B) * G(I_A, I_B)
+   Td   = td0 + qx / Iout
+
+C_CINT comes from a small-signal run on CINT in the whole channel, averaged
+over the ramp, so every load on CINT is counted. Td is the detection delay
+and the pulse width, measured in the integrator, comparator and one-shot
+loaded as in the channel and driven by a current at the model's two currents.
+g0 and u come from the core's output against trim code, and G from the core's
+output over a 13 by 13 table of I_A and I_B. The relative output current
+noise is S/Iout^2 = kf/f + 2 q nw/Iout, fitted to the core's .noise spectra
+at 2 and 100 nA. The parameters fitted by the model bench are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 10
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+   * - C_CINT
+     - 1.679
+     - 1.843
+     - 1.516
+     - pF
+   * - VTH
+     - 0.5997
+     - 0.5997
+     - 0.5994
+     - V
+   * - Q
+     - 0.504
+     - 0.554
+     - 0.456
+     - pC
+   * - g0
+     - 0.8105
+     - 0.8071
+     - 0.8137
+     -
+   * - u
+     - 0.01555
+     - 0.01548
+     - 0.01552
+     -
+   * - td0
+     - 93.6
+     - 113.1
+     - 78.6
+     - ns
+   * - qx
+     - -0.136
+     - -0.054
+     - -0.117
+     - fC
+   * - kf (2 nA)
+     - 3.9e-8
+     - 4.6e-8
+     - 3.0e-8
+     -
+   * - Noise, 0.5 to 10 Hz, 2 nA
+     - -68.9
+     - -68.2
+     - -69.8
+     - dB
+
+The records too long for CI run on the model (``make model-records``). They
+are the linearity over the full range, the trim statistics over 1000
+instances and the window-code histograms, in the generated record
+``model_records.rst``.
+
+7. Window counter
+-----------------
+
+PULSE clocks a 10-bit Gray counter, which is cleared by rst_n. The clk domain
+samples the Gray count through two flops on every clk cycle, converts it to
+binary and adds the difference from the previous sample into a 12-bit sum
+that holds at 4095. A window is 1280 clk cycles (39.06 ms). At the last clk
+edge of a window, code is loaded with the window's sum, valid is asserted for
+one clk cycle, and the sum restarts at 0. Every pulse is counted in exactly
+one window, two or three clk cycles after its edge. Ratio 4 at F0 = 20 kHz
+gives 3125 counts, 76% of full scale. One clk period holds at most 509
+pulses at the shortest period of 60 ns, so the 10-bit Gray count never wraps
+between samples. rst_n clears the PULSE domain at once and the clk domain
+through a two-flop reset release.
+
+The counter's timing is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 10
+
+   * - Parameter
+     - Value
+     - Unit
+   * - Window length
+     - 1280
+     - clk cycles
+   * - Full scale
+     - 4095
+     - counts
+   * - Shortest PULSE high and low time
+     - 30
+     - ns
+   * - code and valid after a window's last clk edge
+     - 0
+     - clk cycles
+   * - Pulse to count latency
+     - 2 to 3
+     - clk cycles
+
+8. Layout
+---------
+
+The core is drawn by ``layout/core.py`` from the kit's PCells as one
+common-centroid block of 516 x 215 um (110 840 um^2), clean in the kit's DRC
+deck and matched by LVS. The MIM capacitors sit along the bottom edge, the
+trim DAC's unit rows and their cascodes above them, the three photocurrent
+mirrors and the translinear quad along the top, and the bias devices at the
+right.
+
+.. image:: core_layout.png
+
+9. Typical curves
+-----------------
+
+The curves below are generated by ``doc/plot_datasheet.py`` from
+``make datasheet-runs`` (channel, model and temperature benches, extracted
+core) and by ``onaratiopulse/records.py`` from ``make model-records``
+(model). Lines are the model with the parameters fitted at each corner, and
+points are whole-channel transients.
+
+Rate against ratio, trimmed at each corner:
+
+.. image:: rate_ratio.png
+
+Error against ratio at each corner, model at I_B = 10 nA and transistors over
+the eight-point grid:
+
+.. image:: error_ratio.png
+
+Rate against trim code at ratio 1, I_B = 10 nA:
+
+.. image:: rate_code.png
+
+Drift against temperature after a 27 C trim, typical process and supply:
+
+.. image:: drift_temperature.png
+
+Relative output current noise spectrum of the core at ratio 1 (.noise, with
+the model's fit):
+
+.. image:: noise_spectrum.png
+
+Window codes with noise at ratios 0.25, 1 and 4, I_B = 10 nA, typical (model):
+
+.. image:: code_histogram.png
