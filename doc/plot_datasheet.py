@@ -17,6 +17,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+from matplotlib.ticker import NullFormatter
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from onaratiopulse import channelsim, model, pulserate  # noqa: E402
@@ -59,8 +60,10 @@ def small(width=4.2, height=2.8):
     return figure_, axis
 
 
-def save(figure_, axis, path):
-    axis.legend(fontsize=7, frameon=False)
+def save(figure_, axis, path, columns=1):
+    axis.xaxis.set_minor_formatter(NullFormatter())
+    axis.yaxis.set_minor_formatter(NullFormatter())
+    axis.legend(fontsize=6, frameon=False, ncol=columns)
     figure_.tight_layout()
     figure_.savefig(path, dpi=90)
     plt.close(figure_)
@@ -93,12 +96,14 @@ def rate_and_error(run, output):
         axis.set_xticks([0.25, 0.5, 1, 2, 4], ["0.25", "0.5", "1", "2", "4"])
         axis.set_xlabel("I_A / I_B", fontsize=8)
     rate_axis.set_yscale("log")
+    rate_axis.set_yticks([5, 10, 20, 50, 100], ["5", "10", "20", "50", "100"])
     rate_axis.set_ylabel("rate (kHz)", fontsize=8)
     error_axis.set_ylabel("f / f_ideal - 1 (%)", fontsize=8)
     error_axis.axhline(5, color="0.5", linewidth=0.8, linestyle="--")
     error_axis.axhline(-5, color="0.5", linewidth=0.8, linestyle="--")
+    error_axis.set_ylim(-6, 8)
     save(rate_figure, rate_axis, output / "rate_ratio.png")
-    save(error_figure, error_axis, output / "error_ratio.png")
+    save(error_figure, error_axis, output / "error_ratio.png", columns=2)
 
 
 def rate_and_code(run, output):

@@ -146,6 +146,7 @@ def plot_histograms(codes, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    from matplotlib.ticker import MaxNLocator
 
     figure, axes = plt.subplots(1, len(codes), figsize=(9, 2.6))
     for axis, (ratio, values) in zip(axes, codes.items()):
@@ -154,6 +155,7 @@ def plot_histograms(codes, path):
         axis.set_title(f"ratio {ratio:g}", fontsize=9)
         axis.set_xlabel("code", fontsize=8)
         axis.tick_params(labelsize=7)
+        axis.xaxis.set_major_locator(MaxNLocator(integer=True, nbins=5))
     axes[0].set_ylabel("windows", fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
