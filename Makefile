@@ -7,8 +7,8 @@ SIGNOFF    ?= signoff
 CONFIGS    := signoff/onaratiopulse.toml signoff/core.toml signoff/crossed.toml
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup run test pytest signoff pending layout layout-plot extract mismatch-corners crossed-benches \
-        review-r1 review-r2 review-r3 clean
+.PHONY: setup run test pytest signoff pending layout layout-plot extract flow flow-plot mismatch-corners \
+        crossed-benches review-r1 review-r2 review-r3 clean
 
 # ------------------------------------------------------------------------------
 # set-up
@@ -38,6 +38,15 @@ build/extracted/core_merged.spice: build/layout/core.gds spice/core.spice spice/
                                    spice/tl_loop.spice spice/trim_dac.spice spice/bias.spice
 	$(SIGNOFF) extract signoff/core.toml core
 	$(PYTHON) -m onaratiopulse.extraction build/extracted/core.spice $@
+
+# ------------------------------------------------------------------------------
+# window counter: stock flow, timing at slow and fast, route and KLayout DRC
+# ------------------------------------------------------------------------------
+flow:
+	$(PYTHON) flow/run_flow.py
+
+flow-plot:
+	PYTHONDONTWRITEBYTECODE=1 $(PYTHON_EXE) flow/plot_layout.py
 
 # ------------------------------------------------------------------------------
 # main job: the channel at typical, rate against ratio

@@ -114,6 +114,11 @@ simulate. Records too long for CI are `make mismatch-corners` and `make crossed-
 grid, every loop's margin and the core alone at the 13 crossed corners). The design-review runs are
 `make review-r1`, `make review-r2` and `make review-r3`.
 
+`make flow` takes the window counter through the kit's stock OpenROAD flow into `build/flow`, times the
+routed counter at the slow and fast corners with a 5% derate, runs the kit's KLayout DRC on its GDS and
+prints the figures that the `flow` bench hands to `signoff`. `make flow-plot` then draws
+`doc/counter_layout.png`.
+
 ## 4. Layout of the repository
 
 The files are arranged as follows.
@@ -122,6 +127,7 @@ The files are arranged as follows.
 |-----------------|----------|
 | `spice/`        | one subcircuit per block, and the `core` and `channel` levels |
 | `layout/`       | the core's layout script and its picture generator |
+| `flow/`         | the window counter's flow settings, constraints, timing script and picture generator |
 | `benches/`      | ngspice decks and command benches, one per sign-off figure |
 | `onaratiopulse/`| the pulse-rate estimator, the loop-gain probe and the code shared by the benches |
 | `signoff/`      | sign-off configurations (channel, drawn core, crossed corners), the locked limits and the pending list |
