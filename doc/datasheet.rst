@@ -186,9 +186,9 @@ The following figures come from the same run (channel and model benches).
      - ff_hot
      - Unit
    * - Dead time Td (detection and pulse)
-     - 83
-     - 119
-     - 70
+     - 82.7
+     - 119.5
+     - 50.9
      - ns
    * - Trim code chosen at ratio 1, 10 nA
      - 13
@@ -294,23 +294,25 @@ instances and the window-code histograms, in the generated record
 7. Window counter
 -----------------
 
-PULSE clocks a 10-bit Gray counter, which is cleared by rst_n. The clk domain
-samples the Gray count through two flops on every clk cycle, converts it to
-binary and adds the difference from the previous sample into a 12-bit sum
-that holds at 4095. A window is 1280 clk cycles (39.06 ms). At the last clk
-edge of a window, code is loaded with the window's sum, valid is asserted for
-one clk cycle, and the sum restarts at 0. Every pulse is counted in exactly
-one window, two or three clk cycles after its edge. Ratio 4 at F0 = 20 kHz
-gives 3125 counts, 76% of full scale. One clk period holds at most 509
-pulses at the shortest period of 60 ns, so the 10-bit Gray count never wraps
-between samples. rst_n clears the PULSE domain at once and the clk domain
-through a two-flop reset release.
+PULSE clocks a 10-bit Gray counter, which rst_n clears at once. The clk
+domain samples the Gray count through two flops on every clk cycle, converts
+it to binary and adds the difference from the previous sample into a 12-bit
+sum that holds at 4095. A window is 1280 clk cycles (39.06 ms). A pulse
+belongs to the window in which the first clk edge after it falls, and each
+window's sum is loaded into code two clk edges after the window's last edge,
+with valid asserted for that one clk cycle. code then holds until the next
+window, and every pulse is counted in exactly one window. Ratio 4 at
+F0 = 20 kHz gives 3125 counts, 76% of full scale. One clk period holds at most
+509 pulses at the shortest PULSE period of 60 ns, so the 10-bit Gray count
+never wraps between two samples. The clk domain leaves reset through a
+two-flop release, and a release of rst_n that meets a PULSE edge can only
+leave bit 0 of the Gray count undecided.
 
 The counter's timing is given below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 14 10
+   :widths: 44 14 12
 
    * - Parameter
      - Value
@@ -318,18 +320,63 @@ The counter's timing is given below.
    * - Window length
      - 1280
      - clk cycles
-   * - Full scale
+   * - Full scale, held above
      - 4095
      - counts
-   * - Shortest PULSE high and low time
+   * - Shortest PULSE high time and low time
      - 30
      - ns
-   * - code and valid after a window's last clk edge
+   * - code loaded and valid asserted after a window's last clk edge
+     - 2
+     - clk cycles
+   * - valid width
+     - 1
+     - clk cycle
+   * - Outputs known after rst_n is asserted
      - 0
      - clk cycles
-   * - Pulse to count latency
-     - 2 to 3
-     - clk cycles
+
+The counter's testbench checks every clk cycle against a reference model for
+windows of 0, 1, 3125, 4095, 4096 and 9050 pulses, a whole window of PULSE at
+30 ns high and 30 ns low (651 042 pulses, read as 4095), PULSE at random phase
+and reset asserted in mid-window, and the reset test checks every output bit
+for an unknown value after reset (rows counter_bench and counter_reset, Icarus).
+Once, the channel on transistors at typical (ratio 4, I_B = 10 nA, code 12)
+drove the counter through ngspice's d_cosim with Icarus for a 16-cycle window
+(``make cosim``): ngspice counted 36 rising edges of PULSE in the window and
+the counter read 36.
+
+The counter is taken through the kit's stock OpenROAD flow by
+``flow/run_flow.py``. The routed counter is timed with its extracted
+parasitics at the slow corner (1.08 V, 125 C) and the fast corner (1.32 V,
+-40 C), one at a time, with a 5% derate on cells and nets. Its results from
+the flow bench are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 12
+
+   * - Figure
+     - Value
+     - Unit
+   * - Worst setup and hold slack, slow corner
+     - 0.548
+     - ns
+   * - Worst setup and hold slack, fast corner
+     - 0.200
+     - ns
+   * - Detailed-route and KLayout DRC violations
+     - 0
+     -
+   * - Standard cells (78 flip-flops), fill excluded
+     - 681
+     -
+   * - Die area (192.5 x 192.5 um)
+     - 37 062
+     - um^2
+
+Both corners use the flow's one extracted SPEF, and only the 5% net derate
+stands in for the RC spread between them.
 
 8. Layout
 ---------
@@ -342,6 +389,11 @@ mirrors and the translinear quad along the top, and the bias devices at the
 right.
 
 .. image:: core_layout.png
+
+The routed window counter is shown below (192.5 x 192.5 um, Metal1 to Metal5
+and the supply rings).
+
+.. image:: counter_layout.png
 
 9. Typical curves
 -----------------

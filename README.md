@@ -10,9 +10,12 @@ devices at 1.2 V. Two photodiode currents enter and one pulse train leaves, at a
 
 so trim code 12 gives exactly F0. Light-source drive and tissue loss that both wavelengths share cancel in the
 ratio, so no absolute converter sits behind either photodiode. Reset level, threshold and photodiode cathodes
-all hang on the quiet reference pin VREF, never on VDD. The circuit is hand-written SPICE on the kit's
-devices, the core is drawn in KLayout from a script, and every figure below comes from ngspice with the kit's
-models.
+all hang on the quiet reference pin VREF, never on VDD. A window counter in SystemVerilog turns the pulses
+into a 12-bit code per 39.06 ms window, and a Python model of rate, ratio error and noise, fitted to block
+simulations at each corner, carries the records too long for transistors. The circuit is hand-written SPICE
+on the kit's devices, the core is drawn in KLayout from a script, and every figure below comes from ngspice
+with the kit's models unless it names the model, Icarus or OpenROAD. The datasheet is
+[doc/datasheet.rst](doc/datasheet.rst).
 
 ## 1. Block diagram
 
@@ -119,6 +122,17 @@ routed counter at the slow and fast corners with a 5% derate, runs the kit's KLa
 prints the figures that the `flow` bench hands to `signoff`. `make flow-plot` then draws
 `doc/counter_layout.png`.
 
+The window counter and the model have targets of their own, listed below.
+
+| command              | what it does |
+|----------------------|--------------|
+| `make counter`       | lints the counter with Verilator and runs its self-checking testbench and reset test in Icarus |
+| `make cosim`         | the whole chain once: the channel on transistors at typical (ratio 4, 10 nA, code 12) drives the counter through ngspice's d_cosim with Icarus for a 16-cycle window, and the code must equal the pulses counted |
+| `make mismatch-tt`   | 30 seeded mismatch samples at typical, whose spread the trim statistics take |
+| `make datasheet-runs`| the channel and model benches at the three corners and the temperature bench at typical |
+| `make model-records` | on the model: linearity over the whole range at each corner, trim statistics over 1000 instances, window-code histograms with noise (`doc/model_records.rst`) |
+| `make datasheet-plots` | the datasheet's curves from the datasheet runs |
+
 ## 4. Layout of the repository
 
 The files are arranged as follows.
@@ -126,10 +140,11 @@ The files are arranged as follows.
 | folder          | contents |
 |-----------------|----------|
 | `spice/`        | one subcircuit per block, and the `core` and `channel` levels |
+| `rtl/`          | the window counter |
 | `layout/`       | the core's layout script and its picture generator |
 | `flow/`         | the window counter's flow settings, constraints, timing script and picture generator |
 | `benches/`      | ngspice decks and command benches, one per sign-off figure |
-| `onaratiopulse/`| the pulse-rate estimator, the loop-gain probe and the code shared by the benches |
+| `onaratiopulse/`| the pulse-rate estimator, the model and its records, the loop-gain probe and the code shared by the benches |
 | `signoff/`      | sign-off configurations (channel, drawn core, crossed corners), the locked limits and the pending list |
 | `review/`       | design-review runs outside sign-off |
 | `tests/`        | unit tests, their cases and the planted faults |
