@@ -40,15 +40,14 @@ class TableError(ValueError):
     """A run folder or limits file that lacks a row."""
 
 
-def rows(configuration):
-    """Every [[spec]] row of a configuration and of the files it includes."""
-    found, pending = [], [ROOT / "signoff" / f"{configuration}.toml"]
-    while pending:
-        data = tomllib.loads(pending.pop(0).read_text())
-        includes = data.get("include", [])
-        pending += [ROOT / name for name in ([includes] if isinstance(includes, str) else includes)]
-        found += data.get("spec", [])
-    return found
+def rows(path):
+    """Every [[spec]] row of a configuration, the included files' first."""
+    data = tomllib.loads(Path(path).read_text())
+    includes = data.get("include", [])
+    found = []
+    for name in [includes] if isinstance(includes, str) else includes:
+        found += rows(ROOT / name)
+    return found + data.get("spec", [])
 
 
 def values(build, configuration):
@@ -82,7 +81,7 @@ def table(build):
              "     - Source and run"]
     for configuration in CONFIGURATIONS:
         measured = values(build, configuration)
-        for row in rows(configuration):
+        for row in rows(ROOT / "signoff" / f"{configuration}.toml"):
             if row.get("stretch"):
                 continue
             name = row["name"]
@@ -91,11 +90,16 @@ def table(build):
             by_corner = measured[name]
             bench = row["figure"].split(".")[0]
             typical = by_corner.get("tt")
+            samples = [value for where, value in by_corner.items() if where.startswith("tt sample")]
+            source = SOURCES.get(bench, "extracted core")
+            if samples:
+                typical = sum(samples) / len(samples)
+                source += f", {len(samples)} samples, typical is their mean"
             lines += [f"   * - {name}", f"     - {number(min(by_corner.values()))}",
                       f"     - {number(typical) if typical is not None else '-'}",
                       f"     - {number(max(by_corner.values()))}", f"     - {row.get('unit', '')}",
                       f"     - {limit(row)}",
-                      f"     - {SOURCES.get(bench, 'extracted core')}; bench {bench} of "
+                      f"     - {source}; bench {bench} of "
                       f"signoff/{configuration}.toml"]
     return "\n".join(lines) + "\n"
 

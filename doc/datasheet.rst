@@ -165,8 +165,9 @@ as well (design review, section 2).
 
 The table below holds every row of the specification and the project's own
 rows, with the least, typical (tt) and greatest value over the corners at
-which each was measured. Values come from one ``make test`` run on a clean
-clone. The core is simulated from its drawn layout, extracted with
+which each was measured. For the mismatch rows the range is over the 30
+samples and the typical value is their mean. Values come from one
+``make test`` run on a clean clone. The core is simulated from its drawn layout, extracted with
 capacitance only, and the integrator, comparator and one-shot from their
 schematics. The mismatch rows run 30 seeded samples on the schematic, as the
 specification defines them, and the loop-gain bench opens its loops at named

@@ -40,11 +40,12 @@ and a self-timed one-shot resets the capacitor and emits one PULSE.
 ## 2. Results
 
 The table below gives each row with the sign-off run that measured it. Figures come from one run of
-`make test` on a clean clone (`.ci/run`, 15 min 9 s on 8 cores). The core (input mirrors, translinear
+`make test` on a clean clone (`.ci/run`, 21 min 0 s on 8 cores), which ended SIGNOFF PASS for all three
+configurations. The core (input mirrors, translinear
 loop, trim DAC and bias) is simulated from its drawn layout, extracted with capacitance only, and the
 integrator, comparator and one-shot from their schematics. Rows whose limit is the specification's are
-locked; supply_step and the crossed rows are the project's own. Parts not built yet are listed in
-`signoff/pending`.
+locked; supply_step and the crossed rows are the project's own. Block budgets of the plan that are still
+missed are listed, with their figures, in `signoff/pending`.
 
 | row | figure | value | limit | worst corner | from | run |
 |---|---|---|---|---|---|---|
@@ -70,7 +71,12 @@ locked; supply_step and the crossed rows are the project's own. Parts not built 
 | ratio_crossed | error after trim over the grid | 2.28% | 5% | sf 1.26 V 70 C | extracted core | same run (channel) |
 | long_run | six periods at 15 and 50 nA | 1.29% | 5% | sf 1.14 V 70 C, res wcs, cap bcs | extracted core | same run (long_run) |
 | stability_crossed | lowest phase margin, eight loops, six grid corners | 53.9 deg | 45 deg | ss 1.26 V 0 C | schematic | same run (stability) |
-| model, counter, flow rows | not built yet | | | | | listed in `signoff/pending` |
+| model | model against transistors, r = 0.25 and 4 at 10 nA, code 15 | 0.28% | 2% | ff_hot | model, extracted core | `signoff run signoff/onaratiopulse.toml` (model) |
+| counter_bench | mismatches against the reference model | 0 | 0 | | RTL, Icarus | same run (counter) |
+| counter_reset | output bits unknown after reset | 0 | 0 | | RTL, Icarus | same run (counter) |
+| slack_slow | worst setup and hold slack, 5% derate | 0.548 ns | 0 ns | slow | routed counter | same run (flow) |
+| slack_fast | worst setup and hold slack, 5% derate | 0.200 ns | 0 ns | fast | routed counter | same run (flow) |
+| routed | detailed-route and KLayout DRC violations | 0 | 0 | | routed counter | same run (flow) |
 
 The stability row runs on the core's schematic, because the loops are opened at named schematic devices,
 and the mismatch rows run on the schematic, as the specification defines them. The dead time at typical is
