@@ -230,7 +230,8 @@ loaded as in the channel and driven by a current at the model's two currents.
 g0 and u come from the core's output against trim code, and G from the core's
 output over a 13 by 13 table of I_A and I_B. The relative output current
 noise is S/Iout^2 = kf/f + 2 q nw/Iout, fitted to the core's .noise spectra
-at 2 and 100 nA. The parameters fitted by the model bench are listed below.
+at 2 and 100 nA. The parameters that the model bench fitted in the
+``make test`` run of section 4 are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -350,8 +351,8 @@ the counter read 36.
 The counter is taken through the kit's stock OpenROAD flow by
 ``flow/run_flow.py``. The routed counter is timed with its extracted
 parasitics at the slow corner (1.08 V, 125 C) and the fast corner (1.32 V,
--40 C), one at a time, with a 5% derate on cells and nets. Its results from
-the flow bench are given below.
+-40 C), one at a time, with a 5% derate on cells and nets. The results of
+the flow bench in the ``make test`` run of section 4 are given below.
 
 .. list-table::
    :header-rows: 1
