@@ -176,18 +176,18 @@ def write(model_run, mismatch_run, output):
              "1. Linearity after trim", "-----------------------", "",
              "The trim code is chosen on the model at ratio 1, I_B = 10 nA. The grid holds 17 ratios",
              "from 0.25 to 4 and 12 values of I_B from 2 to 100 nA, with I_A inside 2 to 100 nA.", "",
-             "=========  ====  ======  ===================  ===========  ======",
+             "=========  ====  ======  ===================  ===========  =========",
              "Corner     Code  Points  Worst point          Error (%)    Limit",
-             "=========  ====  ======  ===================  ===========  ======"]
+             "=========  ====  ======  ===================  ===========  ========="]
     failures = []
     for corner, p in parameters.items():
         code, points, (ratio, ib), error = linearity(p)
         status = "met" if abs(error) <= 0.05 else "missed"
         if status == "missed":
             failures.append(f"linearity at {corner}")
-        lines.append(f"{corner:<9}  {code:>4}  {points:>6}  r {ratio:5.3f}, {1e9 * ib:5.1f} nA  "
-                     f"{100 * error:>+11.3f}  5 % {status}")
-    lines += ["=========  ====  ======  ===================  ===========  ======", ""]
+        point = f"r {ratio:5.3f}, {1e9 * ib:5.1f} nA"
+        lines.append(f"{corner:<9}  {code:>4}  {points:>6}  {point:<19}  {100 * error:>+11.3f}  5 % {status}")
+    lines += ["=========  ====  ======  ===================  ===========  =========", ""]
 
     statistics_ = trim_statistics(parameters["tt"], samples)
     lines += ["2. Trim statistics", "------------------", "",
