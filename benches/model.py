@@ -10,6 +10,7 @@ from onaratiopulse import channelsim, model, pulserate, spicerun
 CODE = 15
 POINTS = [(0.25, 10e-9), (4, 10e-9)]
 TABLE_NA = [2, 2.5, 4, 5, 8, 10, 16, 20, 25, 40, 50, 80, 100]
+SWEEP_STEP = 0.5e-9        # A, divides every step of the table
 TABLE_RATIO = 12           # table points beyond this ratio either way are not needed
 MID = 0.75                 # V, middle of the CINT ramp
 AC_FREQUENCY = 1e3
@@ -56,15 +57,20 @@ def table_points():
 
 
 def core_dc():
-    """g0, u and the gain table at code CODE, the core's output held at MID."""
+    """g0, u and the gain table at code CODE, the core's output held at MID.
+
+    Each column of the table is one DC sweep of I_A in SWEEP_STEP steps, which
+    passes through every table current and costs far less than one operating
+    point per entry.
+    """
     currents, pairs = table_points()
     steps = ["op", "rusage time"]
     for code in range(model.CODES):
         steps += [trim_alters(code), "op", echo(f"trim{code}", "-i(vcint)")]
     steps.append(trim_alters(CODE))
-    for i, j in pairs:
-        steps += [f"alter ipha = {currents[i]:.6g}", f"alter iphb = {currents[j]:.6g}", "op",
-                  echo(f"table_{i}_{j}", "-i(vcint)")]
+    for j, ib in enumerate(currents):
+        steps += [f"alter iphb = {ib:.6g}", f"dc ipha {currents[0]:.6g} {currents[-1]:.6g} {SWEEP_STEP:.6g}",
+                  "let iout = -i(vcint)", f"wrdata model_table{j} iout"]
     steps.append("rusage time")
     body = f"""
 .include "{CORE_TB}"
@@ -81,11 +87,16 @@ def core_dc():
     iref = channelsim.IREF
     g0, u = model.fit_trim(codes, outputs, iref)
     table = [[None] * len(currents) for _ in currents]
-    values = measured_all(log, r"table_\d+_\d+")
+    columns = {}
     for i, j in pairs:
-        iout = value_of(values, f"table_{i}_{j}")
+        if j not in columns:
+            columns[j] = pulserate.read_record(spicerun.run_folder() / f"model_table{j}")
+        swept, iouts = columns[j]
+        index = round((currents[i] - currents[0]) / SWEEP_STEP)
+        if not (0 <= index < len(swept) and abs(swept[index] - currents[i]) < 1e-3 * SWEEP_STEP):
+            raise spicerun.SimulationError(f"the sweep of column {j} misses I_A = {currents[i]:.3g} A")
         ideal = iref * (g0 + u * CODE) * currents[i] / currents[j]
-        table[i][j] = iout / ideal
+        table[i][j] = iouts[index] / ideal
     worst_step = max(abs(later - earlier - u * iref) for earlier, later in zip(outputs, outputs[1:])) / (u * iref)
     return g0, u, currents, table, worst_step
 
