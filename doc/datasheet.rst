@@ -108,7 +108,7 @@ The window counter (``rtl/window_counter.sv``) has the ports below.
 3. Operating conditions
 -----------------------
 
-Every figure in this datasheet holds over the conditions below.
+The IP is specified and verified over the conditions below.
 
 .. list-table::
    :header-rows: 1
