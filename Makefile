@@ -9,7 +9,7 @@ export PYTHONPATH := $(CURDIR)
 
 .PHONY: setup run test pytest signoff pending layout layout-plot extract flow flow-plot mismatch-corners \
         crossed-benches mismatch-tt datasheet-runs model-records datasheet-plots counter cosim review-r1 \
-        review-r2 review-r3 clean
+        review-r2 review-r3 review-budgets clean
 
 # ------------------------------------------------------------------------------
 # set-up
@@ -136,6 +136,11 @@ review-r2: setup
 review-r3: setup
 	$(SIGNOFF) sim review/review.toml r3_diodes --corner tt
 	$(SIGNOFF) sim review/review.toml r3_diodes --corner ff_hot
+
+# comparator delay and power, one-shot logic delay, on the detector testbench
+review-budgets: setup
+	$(SIGNOFF) sim review/review.toml comparator_delay comparator_power oneshot_delay \
+	    --corner tt,ss_cold,ff_hot -j 3 --out build/review_budgets
 
 clean:
 	rm -rf build

@@ -9,9 +9,10 @@
 * ------------------------------------------------------------------------------
 
 * The first stage is long-channel. TRIP crosses slowly at low Iout, and a sharp
-* stage here made the simulator stall with 200 ns maximum steps.
-XMAP   TRIPB TRIP  VDD   VDD  sg13_lv_pmos w=1u   l=0.5u  ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long, soft edge on a slow TRIP
-XMAN   TRIPB TRIP  VSS   VSS  sg13_lv_nmos w=0.2u l=0.5u  ng=1 m=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u ; threshold 0.58 V with XMAP
+* stage here made the simulator stall with 200 ns maximum steps. Its widths are
+* small, because its gate charge holds TRIP near the threshold while TRIPB swings.
+XMAP   TRIPB TRIP  VDD   VDD  sg13_lv_pmos w=0.75u l=0.5u ng=1 m=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u ; long, soft edge on a slow TRIP, small load on TRIP
+XMAN   TRIPB TRIP  VSS   VSS  sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum width, threshold 0.58 V with XMAP
 XMBP   SET   TRIPB VDD   VDD  sg13_lv_pmos w=1u   l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum logic
 XMBN   SET   TRIPB VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum logic
 

@@ -115,7 +115,8 @@ Two commands do all the set-up on a fresh clone:
 (`build/extracted/core_merged.spice`, 445 devices as 89 instances), which the channel configurations
 simulate. Records too long for CI are `make mismatch-corners` and `make crossed-benches` (the trimmed
 grid, every loop's margin and the core alone at the 13 crossed corners). The design-review runs are
-`make review-r1`, `make review-r2` and `make review-r3`.
+`make review-r1`, `make review-r2` and `make review-r3`. `make review-budgets` runs the comparator's
+delay and power and the one-shot's logic delay on their block testbench at tt, ss_cold and ff_hot.
 
 `make flow` takes the window counter through the kit's stock OpenROAD flow into `build/flow`, times the
 routed counter at the slow and fast corners with a 5% derate, runs the kit's KLayout DRC on its GDS and
