@@ -10,7 +10,9 @@ the kit's cap_cmim, rppd and rhigh, with the reason for each size beside the
 device. Levels and figures below are schematic simulations at typical (tt,
 1.2 V, 27 C, VREF = 0.9 V) unless a corner is named. They come from the block
 testbenches run while each block was designed, which are not part of the
-repository, and from the sign-off benches where a bench is named.
+repository, from the sign-off benches where a bench is named, and for the
+comparator and one-shot budgets from ``make review-budgets`` (the decks in
+``review/``, schematic, with the comparator biased from the core's own IBS).
 
 1. Ports
 --------
@@ -143,19 +145,21 @@ figure and the reason it was accepted for now.
    * - comparator
      - delay on the ramp at Iout 2.5, 10, 40 nA
      - 40 ns
-     - -29, 37, 41 ns
-     - missed by 1 ns at 40 nA; the negative value is an early trip from
-       the inverter's threshold, which moves charge, not time
+     - -78, 29, 40 ns; worst 45.8 ns at 40 nA ss_cold
+     - missed after three attempts (``signoff/pending``); a negative value
+       is an early trip from the inverter's threshold, which moves charge,
+       not time
    * - comparator
      - supply ripple referred to the input
      - 2 mV p-p
-     - 0.05 mV p-p
-     - met
+     - 0.05 mV p-p before the mirror was shortened, not measured since
+     - not remeasured; the channel's ripple row moved from 0.052% to
+       0.126% at ss_cold with the change and stays met
    * - comparator
      - power
      - 1.8 uW
-     - 1.59 uW (1.81 uW ff_hot)
-     - met at typical
+     - 1.38 uW (1.72 uW ff_hot)
+     - met
    * - oneshot
      - pulse width
      - 30 to 60 ns
@@ -164,5 +168,5 @@ figure and the reason it was accepted for now.
    * - oneshot
      - logic delay
      - 20 ns
-     - 3 to 12 ns (33 ns at 2.5 nA, ss_cold)
-     - met at typical
+     - -19 to 3.2 ns over corners and ramps
+     - met

@@ -389,3 +389,63 @@ Cause
 
 Fix
    A 16-cycle window at the 32.768 kHz clock, which takes 81 s.
+
+24. Comparator power with the core's bias
+-----------------------------------------
+
+Failure
+   The comparator drew 2.05 uW at ff_hot against its 1.8 uW budget when
+   biased from the core's IBS (1.83 uW with an ideal 10 nA sink).
+
+Cause
+   IBS is 11.4 nA at ff_hot, and the 2 um long tail units ran 28% above
+   their ratio, because the tail's drain follows the input common mode.
+
+Fix
+   4 um long nMOS bias units (17% above ratio), a 50 nA bias leg of
+   half-width units and 19 tail units: 1.72 uW at ff_hot.
+
+25. Early trip stops the model bench
+------------------------------------
+
+Failure
+   With nine units in the inverter's pull-down, the model bench stopped at
+   ff_hot with 'no start or no end to pair'.
+
+Cause
+   TRIP then rose 0.4 mV before the inputs crossed, and at 2.6 nA the reset
+   began before CINT reached VTH, so no ramp end was found. The comparator
+   looked faster only because it tripped early.
+
+Fix
+   Ten pull-down units, as before. The comparator delay budget stays missed
+   (45.8 ns at 40 nA ss_cold) and listed.
+
+26. No comparator delay with the reset loop closed
+--------------------------------------------------
+
+Failure
+   At 10 nA tt TRIP peaked at 0.595 V in the first block testbench, so the
+   delay to VDD/2 did not exist.
+
+Cause
+   The one-shot's input threshold is 0.578 V, so the reset starts before
+   TRIP reaches VDD/2.
+
+Fix
+   The delay testbenches hold the reset off and load RSTB with a copy of
+   the reset switch's gate.
+
+27. Measure name hides a node
+-----------------------------
+
+Failure
+   In a block testbench a 'meas' on v(pulse) failed with 'out of interval'.
+
+Cause
+   In ngspice's control language a measure result named trip or pulse
+   replaced v(trip) and v(pulse) in later wrdata and meas lines.
+
+Fix
+   Measure results get names that no node has (trip_10n, period_start).
+
