@@ -8,7 +8,7 @@ CONFIGS    := signoff/onaratiopulse.toml signoff/core.toml signoff/crossed.toml
 export PYTHONPATH := $(CURDIR)
 
 .PHONY: setup run test pytest signoff pending layout layout-plot extract flow flow-plot mismatch-corners \
-        crossed-benches mismatch-tt datasheet-runs model-records datasheet-plots counter cosim review-r1 \
+        crossed-benches mismatch-tt datasheet-runs model-records datasheet-plots characteristics counter cosim review-r1 \
         review-r2 review-r3 review-budgets clean
 
 # ------------------------------------------------------------------------------
@@ -91,12 +91,21 @@ datasheet-runs: setup extract
 	$(SIGNOFF) sim signoff/onaratiopulse.toml temperature --corner tt --out build/datasheet_temperature
 
 # Linearity over the full grid, trim statistics of 1000 instances and window-code
-# histograms, all on the model; needs datasheet-runs and mismatch-tt.
+# histograms, all on the model; needs datasheet-runs and mismatch-tt. After a
+# whole sign-off run, MODEL_RUN, MISMATCH_RUN and TEMPERATURE_RUN may all name
+# build/signoff/onaratiopulse instead.
+MODEL_RUN       ?= build/datasheet
+MISMATCH_RUN    ?= build/mismatch_tt
+TEMPERATURE_RUN ?= build/datasheet_temperature
+
 model-records:
-	$(PYTHON) -m onaratiopulse.records build/datasheet build/mismatch_tt doc
+	$(PYTHON) -m onaratiopulse.records $(MODEL_RUN) $(MISMATCH_RUN) doc
 
 datasheet-plots:
-	$(PYTHON) doc/plot_datasheet.py build/datasheet build/datasheet_temperature doc
+	$(PYTHON) doc/plot_datasheet.py $(MODEL_RUN) $(TEMPERATURE_RUN) doc
+
+characteristics:
+	$(PYTHON) doc/characteristics.py build/signoff doc/characteristics.rst
 
 # every crossed corner: the trimmed grid, every loop's margin and the core alone
 CROSSED := ss_cold_high,ff_hot_low,sf_cold_low,sf_cold_high,sf_hot_low,sf_hot_high,fs_cold_low
