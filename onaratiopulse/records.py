@@ -6,7 +6,8 @@
     python3 -m onaratiopulse.records MODEL_RUN MISMATCH_RUN OUTPUT
 
 MODEL_RUN is the output folder of the model bench at the three corners,
-MISMATCH_RUN that of the 30-sample mismatch bench at typical.  OUTPUT
+MISMATCH_RUN that of the 30-sample mismatch bench at typical; each holds
+spec/BENCH/RUN/ as signoff leaves it.  OUTPUT
 receives the reStructuredText record and the code histogram's plot.
 """
 
@@ -38,19 +39,17 @@ def corner_parameters(run):
     """The model's parameters at every corner, from one model bench run."""
     found = {}
     for corner in CORNERS:
-        paths = sorted(Path(run).glob(f"**/model/{corner}/model_parameters.json"))
-        if len(paths) != 1:
-            raise RecordError(f"{run}: {len(paths)} parameter files for corner {corner}, one needed")
-        found[corner] = model.load(paths[0])
+        path = Path(run) / "spec" / "model" / corner / "model_parameters.json"
+        found[corner] = model.load(path)
         if found[corner].corner != corner:
-            raise RecordError(f"{paths[0]}: holds corner {found[corner].corner}")
+            raise RecordError(f"{path}: holds corner {found[corner].corner}")
     return found
 
 
 def mismatch_gains(run):
     """(rate at code 0, rate at code 31) of every sample of a mismatch run."""
     samples = []
-    for log in sorted(Path(run).glob("**/mismatch/*/command.log")):
+    for log in sorted(Path(run).glob("spec/mismatch/*/command.log")):
         text = log.read_text(errors="replace")
         low = re.search(r"(?m)^code0_hz = ([-+0-9.eE]+)\s*$", text)
         high = re.search(r"(?m)^code31_hz = ([-+0-9.eE]+)\s*$", text)

@@ -71,7 +71,7 @@ def test_trim_statistics_with_no_spread(tmp_path):
 
 def test_model_run_needs_every_corner(tmp_path):
     write_model_run(tmp_path, corners=("tt", "ss_cold"))
-    with pytest.raises(records.RecordError, match="ff_hot"):
+    with pytest.raises(model.ParameterError, match="ff_hot"):
         records.corner_parameters(tmp_path)
 
 
