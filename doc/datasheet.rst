@@ -187,9 +187,9 @@ The following figures come from the same run (channel and model benches).
      - ff_hot
      - Unit
    * - Dead time Td (detection and pulse)
-     - 82.7
-     - 119.5
-     - 50.9
+     - 67.1
+     - 94.3
+     - 50.5
      - ns
    * - Trim code chosen at ratio 1, 10 nA
      - 13
@@ -197,9 +197,9 @@ The following figures come from the same run (channel and model benches).
      - 6
      -
    * - Model against transistors, ratios 0.25 and 4
-     - 0.12
-     - 0.13
-     - 0.28
+     - 0.14
+     - 0.18
+     - 0.25
      - %
 
 5. Trim
@@ -243,9 +243,9 @@ at 2 and 100 nA. The parameters that the model bench fitted in the
      - ff_hot
      - Unit
    * - C_CINT
-     - 1.679
+     - 1.678
      - 1.843
-     - 1.516
+     - 1.515
      - pF
    * - VTH
      - 0.5997
@@ -255,7 +255,7 @@ at 2 and 100 nA. The parameters that the model bench fitted in the
    * - Q
      - 0.504
      - 0.554
-     - 0.456
+     - 0.455
      - pC
    * - g0
      - 0.8105
@@ -268,14 +268,14 @@ at 2 and 100 nA. The parameters that the model bench fitted in the
      - 0.01552
      -
    * - td0
-     - 93.6
-     - 113.1
-     - 78.6
+     - 85.7
+     - 104.2
+     - 75.0
      - ns
    * - qx
-     - -0.136
-     - -0.054
-     - -0.117
+     - -0.115
+     - -0.140
+     - -0.108
      - fC
    * - kf (2 nA)
      - 3.9e-8

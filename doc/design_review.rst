@@ -68,11 +68,12 @@ from their schematics.
      - Trim range misses the cap corners combined with mismatch.
      - medium
      - Gain-path devices enlarged, and the DAC widened to 52 fixed and 64
-       reference units (F2). The model statistics are not built yet.
+       reference units (F2). Trim statistics over 1000 model instances with
+       the spread of the 30 samples (``make model-records``).
      - rows trim_range and trim_residual (30 seeded samples at tt);
        ``make mismatch-corners`` (ss_cold and ff_hot)
      - 30 of 30 in range at tt, ss_cold and ff_hot; residual 0.75% worst
-       (tt)
+       (tt); model: 1000 of 1000 in range, residual 0.79% worst
    * - R5
      - The simulation count exceeds the CI time.
      - medium
@@ -80,11 +81,10 @@ from their schematics.
        five-run trim search, units with shared nodes merged into m-instances.
      - every bench prints ``cpu_s``
      - With trtol = 1 (F1) and eight runs sharing the cores: mismatch
-       samples 36 to 56 s; single channel runs about 10 s; ripple 144 to
-       154 s and start-up 226 to 271 s (limits 60 s, 30 s and 5 min); the
-       whole CI took 15 min 9 s. An earlier run of the same circuit took up
-       to 62 s for one sample and 304 s for the ss_cold start-up, so the
-       margin on those two budgets is thin.
+       samples 40 to 62 s; single channel runs about 10 s; ripple 130 to
+       145 s and start-up 270 to 308 s (limits 60 s, 30 s and 5 min); the
+       whole CI took 19 min 8 s. One mismatch sample and the ss_cold
+       start-up exceed their budgets, both listed in ``signoff/pending``.
    * - R6
      - The drawn core had no port for the comparator bias.
      - medium
@@ -97,8 +97,9 @@ from their schematics.
      - The window code wraps instead of saturating.
      - medium
      - Saturating 12-bit accumulator of Gray-count differences.
-     - counter testbench (not built yet)
-     - not built yet
+     - row counter_bench: windows of 4095, 4096 and 9050 pulses;
+       ``tests/faults/counter_sum_wraps.patch`` (the sum wraps) is caught
+     - met: 4096 and 9050 read 4095
    * - R8
      - Dead time and trim step were understated.
      - low
@@ -106,8 +107,8 @@ from their schematics.
        trim search compares neighbours.
      - ``core_dc`` prints the DAC steps; the channel bench prints the chosen
        code and ``td_ns``
-     - DNL <= 0.001 LSB at every corner; Td 83 ns at tt (41 ns detection,
-       42 ns pulse), 119 ns at ss_cold
+     - DNL <= 0.001 LSB at every corner; Td 67 ns at tt (25 ns detection,
+       42 ns pulse), 94 ns at ss_cold, 51 ns at ff_hot
    * - R9
      - Flicker noise per device was understated.
      - low
@@ -153,7 +154,7 @@ from their schematics.
      - medium
      - Latch-free one-shot on a hold capacitor.
      - row function at every corner
-     - 1.11% tt, 1.59% ff_hot
+     - 1.09% tt, 1.58% ff_hot
    * - D5
      - The ripple row read 1.18% at ff_hot (limit 1%).
      - medium
@@ -162,7 +163,8 @@ from their schematics.
        for 50 to 80 us. The bench now skips two edges in both runs; the
        steady-state shift at ff_hot is about 0.05%.
      - row ripple
-     - 0.054% worst (ff_hot)
+     - 0.126% worst (ss_cold), after the comparator's mirror was shortened
+       for its delay budget (0.054% before)
    * - V1
      - A 25 mV supply step moves the rate about 2% for about 50 us.
      - low
@@ -293,7 +295,7 @@ from their schematics.
        switch and the wire loads attached, averaged over the ramp. The
        core's output alone adds 20.2 fF (model bench, tt).
      - row model at every corner
-     - met: 0.28% worst (ff_hot), C_CINT 1.679 pF at tt
+     - met: 0.25% worst (ff_hot), C_CINT 1.678 pF at tt
    * - C1
      - The corners were closed at three locked corners only.
      - medium

@@ -40,7 +40,7 @@ and a self-timed one-shot resets the capacitor and emits one PULSE.
 ## 2. Results
 
 The table below gives each row with the sign-off run that measured it. Figures come from one run of
-`make test` on a clean clone (`.ci/run`, 21 min 0 s on 8 cores), which ended SIGNOFF PASS for all three
+`make test` on a clean clone (`.ci/run`, 19 min 8 s on 8 cores), which ended SIGNOFF PASS for all three
 configurations. The core (input mirrors, translinear
 loop, trim DAC and bias) is simulated from its drawn layout, extracted with capacitance only, and the
 integrator, comparator and one-shot from their schematics. Rows whose limit is the specification's are
@@ -49,29 +49,29 @@ missed are listed, with their figures, in `signoff/pending`.
 
 | row | figure | value | limit | worst corner | from | run |
 |---|---|---|---|---|---|---|
-| function_typ | tracking at code 15, r = 0.25 and 4 | 1.11% | 5% | tt | extracted core | `signoff run signoff/onaratiopulse.toml` (bench function) |
-| function | the same, every corner | 1.59% | 5% | ff_hot | extracted core | same run (function) |
-| ratio_typ | error after trim, r = 0.5 and 2 at 10 nA | 0.53% | 4% | tt | extracted core | same run (channel) |
-| ratio | error after trim over the eight-point grid | 2.20% | 5% | ff_hot | extracted core | same run (channel) |
+| function_typ | tracking at code 15, r = 0.25 and 4 | 1.09% | 5% | tt | extracted core | `signoff run signoff/onaratiopulse.toml` (bench function) |
+| function | the same, every corner | 1.58% | 5% | ff_hot | extracted core | same run (function) |
+| ratio_typ | error after trim, r = 0.5 and 2 at 10 nA | 0.58% | 4% | tt | extracted core | same run (channel) |
+| ratio | error after trim over the eight-point grid | 2.15% | 5% | ff_hot | extracted core | same run (channel) |
 | trim_range | samples in trim range, 30 seeded samples | 30 of 30 | all | tt | schematic | same run (mismatch) |
 | trim_residual | residual after trim, 30 seeded samples | 0.75% | 1% | tt | schematic | same run (mismatch) |
-| ripple | rate shift, 50 mV 1 MHz square on VDD | 0.054% | 1% | ff_hot | extracted core | same run (ripple) |
-| temperature | drift 0 to 70 C after a 27 C trim | 0.25% | 3% | tt | extracted core | same run (temperature) |
+| ripple | rate shift, 50 mV 1 MHz square on VDD | 0.126% | 1% | ss_cold | extracted core | same run (ripple) |
+| temperature | drift 0 to 70 C after a 27 C trim | 0.27% | 3% | tt | extracted core | same run (temperature) |
 | noise | relative output current noise, 0.5 to 10 Hz, .noise estimate | -68.2 dB | -60 dB | ss_cold | extracted core | same run (noise) |
-| power | I_A = I_B = 100 nA | 3.15 uW | 7 uW | tt | extracted core | same run (power) |
+| power | I_A = I_B = 100 nA | 2.93 uW | 7 uW | tt | extracted core | same run (power) |
 | stability | lowest phase margin, eight loops, six grid corners | 56.3 deg | 45 deg | ss_cold | schematic | same run (stability) |
-| startup | settling after power-up | 1.10 ms | 2 ms | ss_cold | extracted core | same run (startup) |
+| startup | settling after power-up | 1.11 ms | 2 ms | ss_cold | extracted core | same run (startup) |
 | supply_step | worst period after 50 mV VDD steps, r = 1, 2 nA | 0.20% | 0.5% | ss_cold | extracted core | same run (supply_step) |
-| ratio_stretch | grid error held to 2.5% (stretch) | 2.20% | 2.5% | ff_hot | extracted core | same run (channel) |
-| low_light | ratio 1 at 500 pA, 0 to 40 C (stretch) | 0.075% | 5% | tt | extracted core | same run (temperature) |
+| ratio_stretch | grid error held to 2.5% (stretch) | 2.15% | 2.5% | ff_hot | extracted core | same run (channel) |
+| low_light | ratio 1 at 500 pA, 0 to 40 C (stretch) | 0.12% | 5% | tt | extracted core | same run (temperature) |
 | core_tracking | core alone over the grid | 1.81% | 3% | ff_hot | extracted core | `signoff run signoff/core.toml` (core_dc) |
 | core DRC, LVS | kit DRC deck, Magic and netgen | 0 errors, match | | | layout | same run (drc, lvs) |
 | core area | reported, not bound | 110 840 um^2 | | | layout | same run (lvs) |
-| function_crossed | tracking at code 15 at 13 crossed corners | 1.93% | 5% | sf 1.26 V 70 C | extracted core | `signoff run signoff/crossed.toml` (function) |
-| ratio_crossed | error after trim over the grid | 2.28% | 5% | sf 1.26 V 70 C | extracted core | same run (channel) |
-| long_run | six periods at 15 and 50 nA | 1.29% | 5% | sf 1.14 V 70 C, res wcs, cap bcs | extracted core | same run (long_run) |
+| function_crossed | tracking at code 15 at 13 crossed corners | 1.94% | 5% | sf 1.26 V 70 C | extracted core | `signoff run signoff/crossed.toml` (function) |
+| ratio_crossed | error after trim over the grid | 2.20% | 5% | sf 1.26 V 70 C | extracted core | same run (channel) |
+| long_run | six periods at 15 and 50 nA | 1.31% | 5% | sf 1.14 V 70 C, res wcs, cap bcs | extracted core | same run (long_run) |
 | stability_crossed | lowest phase margin, eight loops, six grid corners | 53.9 deg | 45 deg | ss 1.26 V 0 C | schematic | same run (stability) |
-| model | model against transistors, r = 0.25 and 4 at 10 nA, code 15 | 0.28% | 2% | ff_hot | model, extracted core | `signoff run signoff/onaratiopulse.toml` (model) |
+| model | model against transistors, r = 0.25 and 4 at 10 nA, code 15 | 0.25% | 2% | ff_hot | model, extracted core | `signoff run signoff/onaratiopulse.toml` (model) |
 | counter_bench | mismatches against the reference model | 0 | 0 | | RTL, Icarus | same run (counter) |
 | counter_reset | output bits unknown after reset | 0 | 0 | | RTL, Icarus | same run (counter) |
 | slack_slow | worst setup and hold slack, 5% derate | 0.548 ns | 0 ns | slow | routed counter | same run (flow) |
@@ -80,7 +80,7 @@ missed are listed, with their figures, in `signoff/pending`.
 
 The stability row runs on the core's schematic, because the loops are opened at named schematic devices,
 and the mismatch rows run on the schematic, as the specification defines them. The dead time at typical is
-83 ns (41 ns detection delay and 42 ns pulse width), and 119 ns at ss_cold (channel bench). The trim
+67 ns (25 ns detection delay and 42 ns pulse width), 94 ns at ss_cold and 51 ns at ff_hot (channel bench). The trim
 search chose code 13 at tt, 20 at ss_cold and 6 at ff_hot. The figure below shows the error at every grid
 point and corner.
 
