@@ -209,7 +209,7 @@ from their schematics.
        Every run sets it again (design failure 19).
      - ``long_run`` (eight periods at 15 and 50 nA) at that corner, and
        ``function`` at every crossed corner (``signoff/crossed.toml``)
-     - every run completes: long_run 1.29%, function_crossed 1.93% worst
+     - every run completes: long_run 1.31%, function_crossed 1.94% worst
    * - F2
      - At ss_cold with cap wcs, code 31 left 3.1 sigma of trim headroom;
        the plan asks for 4 sigma at both cap corners.
@@ -219,10 +219,12 @@ from their schematics.
        their own spread. Design failure 13.
      - ``make mismatch-corners`` (30 seeded samples at ss_cold and ff_hot,
        schematic); rows trim_range and trim_residual at tt
-     - ss_cold 30 of 30 in range, residual 0.73% worst, 16.0% headroom at
-       code 31 against a 3.62% spread (4.4 sigma); ff_hot 30 of 30,
-       residual 0.87%, 10.3% below ideal at code 0 against 2.58% (4.0
-       sigma)
+     - ss_cold 30 of 30 in range, residual 0.71% worst, 16.1% headroom at
+       code 31 against a 3.77% spread (4.3 sigma); ff_hot 30 of 30,
+       residual 0.84%, 10.3% below ideal at code 0 against 2.82% (3.6
+       sigma, short of 4 and listed in ``signoff/pending``). The spread
+       grew by about 0.2% when the comparator's mirror was shortened for
+       its delay budget; it was 4.4 and 4.0 sigma before.
    * - F3
      - A supply step moves the rate by several percent for tens of
        microseconds, on a supply shared with logic.

@@ -91,8 +91,11 @@ schematic). Both corners had every sample in trim range, as the table below show
 
 | corner | in range | worst residual | spread of the rate at the end code | headroom at that code |
 |---|---|---|---|---|
-| ss_cold (cap wcs) | 30 of 30 | 0.73% | 3.62% (code 31) | 16.0% above ideal, 4.4 sigma |
-| ff_hot (cap bcs) | 30 of 30 | 0.87% | 2.58% (code 0) | 10.3% below ideal, 4.0 sigma |
+| ss_cold (cap wcs) | 30 of 30 | 0.71% | 3.77% (code 31) | 16.1% above ideal, 4.3 sigma |
+| ff_hot (cap bcs) | 30 of 30 | 0.84% | 2.82% (code 0) | 10.3% below ideal, 3.6 sigma |
+
+The plan asks for 4 sigma of headroom at both cap corners, so ff_hot falls short by 0.4 sigma and stands in
+`signoff/pending`. It met 4.0 sigma before the comparator's mirror was shortened for its delay budget.
 
 The core is drawn by `layout/core.py` as one common-centroid block, shown below (516 x 215 um). The MIM
 capacitors sit along the bottom edge, the trim DAC's 147 unit rows and their cascodes above them, the three
