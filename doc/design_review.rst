@@ -318,7 +318,10 @@ the eight loops (``stability``) and the core's own tracking (``core_dc``).
 Limits are 5%, 5%, 45 degrees and 3%. The function figures come from the
 sign-off run of ``signoff/crossed.toml``, the others from ``make
 crossed-benches``, both on the extracted core except stability, which runs on
-the core's schematic.
+the core's schematic. After the comparator and one-shot were resized, the
+function and channel columns were run again (the sign-off run and ``signoff
+sim signoff/crossed.toml channel`` at every crossing). Stability and core_dc
+involve neither block and were not rerun.
 
 .. list-table::
    :header-rows: 1
@@ -330,68 +333,68 @@ the core's schematic.
      - stability
      - core_dc
    * - ss, 1.26 V, 0 C
-     - 1.17%
-     - 1.61% (13)
+     - 1.14%
+     - 1.52% (13)
      - 53.9 deg
      - 0.99%
    * - ff, 1.14 V, 70 C
      - 1.42%
-     - 2.26% (13)
+     - 2.32% (13)
      - 67.9 deg
      - 1.81%
    * - sf, 1.14 V, 0 C
-     - 1.16%
-     - 1.34% (13)
+     - 1.14%
+     - 1.28% (13)
      - 56.0 deg
      - 0.86%
    * - sf, 1.26 V, 0 C
-     - 1.15%
-     - 1.34% (13)
+     - 1.12%
+     - 1.27% (13)
      - 56.0 deg
      - 0.87%
    * - sf, 1.14 V, 70 C
-     - 1.86%
-     - 2.51% (13)
+     - 1.88%
+     - 2.60% (13)
      - 61.8 deg
      - 1.68%
    * - sf, 1.26 V, 70 C
-     - 1.93%
-     - 2.28% (12)
+     - 1.94%
+     - 2.20% (12)
      - 61.8 deg
      - 1.69%
    * - fs, 1.14 V, 0 C
-     - 1.07%
-     - 1.55% (13)
+     - 1.06%
+     - 1.59% (13)
      - 60.2 deg
      - 0.85%
    * - fs, 1.26 V, 0 C
-     - 1.03%
-     - 1.16% (13)
+     - 1.00%
+     - 1.10% (13)
      - 60.2 deg
      - 0.86%
    * - fs, 1.14 V, 70 C
-     - 1.13%
-     - 2.05% (13)
+     - 1.15%
+     - 2.07% (13)
      - 65.8 deg
      - 1.15%
    * - fs, 1.26 V, 70 C
-     - 1.08%
-     - 1.90% (13)
+     - 1.07%
+     - 1.96% (13)
      - 65.8 deg
      - 1.15%
    * - ff, 1.26 V, 70 C, res and cap wcs
      - 1.58%
-     - 1.99% (19)
+     - 2.02% (19)
      - 69.8 deg
      - 1.81%
    * - ss, 1.14 V, 0 C, res and cap bcs
-     - 1.20%
-     - 1.04% (7)
+     - 1.18%
+     - 1.06% (7)
      - 51.1 deg
      - 0.99%
    * - sf, 1.14 V, 70 C, res wcs, cap bcs
-     - 1.89%
-     - 2.03% (6)
+     - 1.91%
+     - 1.96% (6)
      - 59.3 deg
      - 1.68%
 
