@@ -81,10 +81,10 @@ from their schematics.
        five-run trim search, units with shared nodes merged into m-instances.
      - every bench prints ``cpu_s``
      - With trtol = 1 (F1) and eight runs sharing the cores: mismatch
-       samples 40 to 62 s; single channel runs about 10 s; ripple 130 to
-       145 s and start-up 270 to 308 s (limits 60 s, 30 s and 5 min); the
-       whole CI took 19 min 8 s. One mismatch sample and the ss_cold
-       start-up exceed their budgets, both listed in ``signoff/pending``.
+       samples 42 to 67 s; single channel runs about 10 s; ripple 130 to
+       145 s and start-up 259 to 332 s (limits 60 s, 30 s and 5 min); the
+       whole CI took 20 min 46 s. Some mismatch samples and start-up runs
+       exceed their budgets, both listed in ``signoff/pending``.
    * - R6
      - The drawn core had no port for the comparator bias.
      - medium

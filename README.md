@@ -40,7 +40,7 @@ and a self-timed one-shot resets the capacitor and emits one PULSE.
 ## 2. Results
 
 The table below gives each row with the sign-off run that measured it. Figures come from one run of
-`make test` on a clean clone (`.ci/run`, 19 min 8 s on 8 cores), which ended SIGNOFF PASS for all three
+`make test` on a clean clone (`.ci/run`, 20 min 46 s on 8 cores), which ended SIGNOFF PASS for all three
 configurations. The core (input mirrors, translinear
 loop, trim DAC and bias) is simulated from its drawn layout, extracted with capacitance only, and the
 integrator, comparator and one-shot from their schematics. Rows whose limit is the specification's are
