@@ -6,7 +6,6 @@ import os
 import sys
 from pathlib import Path
 
-import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,21 +18,26 @@ WIDTH, HEIGHT = 1400, 660
 SHOWN = [(31, 0), (1, 0), (14, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (36, 0), (126, 0)]
 
 
-def main():
-    if not GDS.exists():
-        sys.exit(f"{GDS.relative_to(ROOT)} is missing: run make layout first")
+def save_picture(gds, png, shown, width, height, margin):
+    """A PNG of a GDS with only the shown (layer, datatype) pairs visible."""
     view = lay.LayoutView()
-    view.load_layout(str(GDS), True)
+    view.load_layout(str(gds), True)
     view.load_layer_props(str(STYLE))
     for layer in view.each_layer():
-        layer.visible = (layer.source_layer, layer.source_datatype) in SHOWN
+        layer.visible = (layer.source_layer, layer.source_datatype) in shown
     view.max_hier()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    view.zoom_box(view.cellview(0).cell.dbbox().enlarged(4.0, 4.0))
-    view.save_image(str(PNG), WIDTH, HEIGHT)
-    print(f"wrote {PNG.relative_to(ROOT)}, {PNG.stat().st_size // 1024} kB")
+    view.zoom_box(view.cellview(0).cell.dbbox().enlarged(margin, margin))
+    view.save_image(str(png), width, height)
+    print(f"wrote {png.relative_to(ROOT)}, {png.stat().st_size // 1024} kB")
+
+
+def main():
+    if not GDS.exists():
+        sys.exit(f"{GDS.relative_to(ROOT)} is missing: run make layout first")
+    save_picture(GDS, PNG, SHOWN, WIDTH, HEIGHT, 4.0)
 
 
 if __name__ == "__main__":
