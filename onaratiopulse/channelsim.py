@@ -80,13 +80,26 @@ def relative_error(rate, ratio):
     return rate / ideal_rate(ratio) - 1
 
 
+def choose_code(rate_at, target):
+    """The trim search: interpolate between codes 0 and 31, then keep the best
+    of the interpolated code and its two neighbours.
+
+    Returns the chosen code and whether the target lies between the rates at
+    codes 0 and 31.
+    """
+    low, high = rate_at(0), rate_at(31)
+    guess = round(31 * (target - low) / (high - low)) if high != low else 15
+    guess = min(30, max(1, guess))
+    chosen = min((guess - 1, guess, guess + 1), key=lambda code: abs(rate_at(code) / target - 1))
+    return chosen, low <= target <= high
+
+
 def trim_search(name="trim", ratio=1, ib=10e-9, temp=None, schematic_core=False):
     """Five runs: codes 0 and 31, the interpolated code and its two neighbours.
 
     Returns the chosen code, the rate at every simulated code, and whether the
     ideal rate lies between the rates at codes 0 and 31.
     """
-    target = ideal_rate(ratio)
     rates = {}
 
     def at(code):
@@ -94,11 +107,5 @@ def trim_search(name="trim", ratio=1, ib=10e-9, temp=None, schematic_core=False)
             rates[code] = channel_rate(ratio, ib, code, f"{name}_code{code}", temp, schematic_core)
         return rates[code]
 
-    low, high = at(0), at(31)
-    in_range = low <= target <= high
-    guess = round(31 * (target - low) / (high - low)) if high != low else 15
-    guess = min(30, max(1, guess))
-    for code in (guess - 1, guess, guess + 1):
-        at(code)
-    chosen = min((code for code in rates if abs(code - guess) <= 1), key=lambda code: abs(rates[code] / target - 1))
+    chosen, in_range = choose_code(at, ideal_rate(ratio))
     return chosen, rates, in_range

@@ -18,7 +18,7 @@ import statistics
 import sys
 from pathlib import Path
 
-from . import model
+from . import channelsim, model
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 LOW, HIGH = 2e-9, 100e-9
@@ -62,20 +62,11 @@ def mismatch_gains(run):
 
 
 # ------------------------------------------------------------------------------
-# trim on the model
+# trim on the model, by the channel's own search
 # ------------------------------------------------------------------------------
-def trim_search(rate_at, target):
-    """The product's search: interpolate between codes 0 and 31, keep the best of three."""
-    low, high = rate_at(0), rate_at(model.CODES - 1)
-    guess = round((model.CODES - 1) * (target - low) / (high - low)) if high != low else 15
-    guess = min(model.CODES - 2, max(1, guess))
-    chosen = min((guess - 1, guess, guess + 1), key=lambda code: abs(rate_at(code) / target - 1))
-    return chosen, low <= target <= high
-
-
 def trimmed_code(p):
     ratio, ib = TRIM_POINT
-    return trim_search(lambda code: model.rate(p, ratio * ib, ib, code), model.ideal_rate(p, ratio))[0]
+    return channelsim.choose_code(lambda code: model.rate(p, ratio * ib, ib, code), model.ideal_rate(p, ratio))[0]
 
 
 # ------------------------------------------------------------------------------
@@ -122,7 +113,7 @@ def trim_statistics(p, samples, count=INSTANCES, seed=1):
         high_i = gain_high * (1 + spread_high * second)
         step = (high_i - low_i) / (model.CODES - 1)
         instance = model.Parameters(**{**p.__dict__, "g0": low_i, "u": step})
-        code, inside = trim_search(lambda c: model.rate(instance, ratio * ib, ib, c), target)
+        code, inside = channelsim.choose_code(lambda c: model.rate(instance, ratio * ib, ib, c), target)
         in_range += inside
         residuals.append(abs(model.rate(instance, ratio * ib, ib, code) / target - 1))
     residuals.sort()

@@ -5,7 +5,7 @@ from dataclasses import replace
 
 import pytest
 
-from onaratiopulse import model, records
+from onaratiopulse import channelsim, model, records
 
 NANO = 1e-9
 
@@ -38,10 +38,10 @@ def test_trim_search_finds_nominal_code():
 
 
 def test_trim_search_reports_out_of_range():
-    code, inside = records.trim_search(lambda code: 0.6 + 0.01 * code, 1.0)
+    code, inside = channelsim.choose_code(lambda code: 0.6 + 0.01 * code, 1.0)
     assert not inside
     assert code == 31
-    code, inside = records.trim_search(lambda code: 0.9 + 0.01 * code, 1.0)
+    code, inside = channelsim.choose_code(lambda code: 0.9 + 0.01 * code, 1.0)
     assert inside and code == 10
 
 
