@@ -2,8 +2,8 @@
 # ------------------------------------------------------------------------------
 # model.py             Model parameters from blocks, checked on the channel
 # ------------------------------------------------------------------------------
-import math
 import re
+from dataclasses import replace
 
 from onaratiopulse import channelsim, model, pulserate, spicerun
 
@@ -21,21 +21,6 @@ CORE_TB = spicerun.ROOT / "benches" / "core_tb.spice"
 
 def echo(name, vector):
     return f'let {name} = {vector}\necho "{name} = $&{name}"'
-
-
-def measured_all(log, pattern):
-    """Every 'NAME = value' line whose name matches, as {name: value}."""
-    found = {name: float(value) for name, value in
-             re.findall(rf"(?m)^\s*({pattern})\s*=\s*([-+0-9.eE]+)\s*$", log)}
-    if not found:
-        raise spicerun.SimulationError(f"the log prints nothing named {pattern}")
-    return found
-
-
-def value_of(values, name):
-    if name not in values:
-        raise spicerun.SimulationError(f"the log prints no value for {name}")
-    return values[name]
 
 
 # ------------------------------------------------------------------------------
@@ -81,9 +66,8 @@ def core_dc():
 """
     log = spicerun.simulate("model_core", body)
 
-    trims = measured_all(log, r"trim\d+")
     codes = list(range(model.CODES))
-    outputs = [value_of(trims, f"trim{code}") for code in codes]
+    outputs = [spicerun.measured(log, f"trim{code}") for code in codes]
     iref = channelsim.IREF
     g0, u = model.fit_trim(codes, outputs, iref)
     table = [[None] * len(currents) for _ in currents]
@@ -130,8 +114,7 @@ op
     steps.append("rusage time")
     body = probe.replace(f'op\n{echo("vth", "v(xdut.vth)")}', "\n".join(steps))
     log = spicerun.simulate("model_cint", body)
-    values = measured_all(log, r"cint\d+")
-    capacitances = [value_of(values, f"cint{index}") for index in range(len(voltages))]
+    capacitances = [spicerun.measured(log, f"cint{index}") for index in range(len(voltages))]
     return model.mean_capacitance(voltages, capacitances), vth, voltages, capacitances
 
 
@@ -283,9 +266,7 @@ def main():
     kf = max(fit[1] for fit in noise)
     nw = max(fit[2] * fit[0] / (2 * model.CHARGE) for fit in noise)
 
-    parameters = model.Parameters(corner=conditions["name"], iref=channelsim.IREF, c_cint=c_cint,
-                                  vref=conditions["vref"], vth=vth, td0=td0, qx=qx, g0=g0, u=u, code=CODE,
-                                  currents=currents, gain_table=table, kf=kf, nw=nw)
+    parameters = replace(partial, td0=td0, qx=qx, kf=kf, nw=nw)
     model.save(parameters, spicerun.run_folder() / "model_parameters.json")
     iout_low = model.output_current(parameters, 2e-9, 2e-9, CODE)
     print(f"noise_rel_db_ib2n = {model.relative_noise_db(parameters, iout_low):.2f}")
