@@ -2,18 +2,9 @@
 # ------------------------------------------------------------------------------
 # core.py              Drawn layout of the onaratiopulse core
 # ------------------------------------------------------------------------------
-import os
-import sys
-from pathlib import Path
+import functools
 
-ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
-sys.path[:0] = [str(KIT), str(KIT / "pycell4klayout-api" / "source" / "python")]
-
-import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
-
-OUTPUT = ROOT / "build" / "layout" / "core.gds"
+from drawing import GATE_LINE, WIRE, Canvas, Finger, microns, snap
 
 # ==============================================================================
 # Devices
@@ -234,135 +225,25 @@ LANES = """
 TOP_PINS = ("PDA", "PDB", "CINT")
 
 # ==============================================================================
-# Layers and drawing rules
+# Drawing rules
 # ==============================================================================
-LAYER = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
-    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
-    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-    "Metal2.text": (10, 25), "Metal3.text": (30, 25),
-}
-
-GRID = 0.005
-WIRE = 0.30          # routed wires, Metal1 to Metal4
 PITCH = 0.60         # straps and lanes
-CUT = 0.19           # Via1 to Via4
-PAD = 0.38           # via landing inside a stack, meets the Metal2 minimum area
-GATE_LINE = 0.42     # gate bar centre beyond the active's edge
 ROW_GAP = 1.00       # active top to the next row
 MARGIN = 1.20        # strap centre to a region's edge
 WELL = 0.90          # n-well beyond the pMOS rows it holds
 WELL_BREAK = 2.80    # extra rows' gap between wells on different nets
 LANE_GAP = 0.30      # lane edge to lane edge
 
-layout = pya.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("core")
-pcells = {}
+canvas = Canvas("core")
+top = canvas.top
+box, horizontal, vertical, via, place = canvas.box, canvas.horizontal, canvas.vertical, canvas.via, canvas.place
+Finger = functools.partial(Finger, canvas)
 lane_users = []      # (net, x) where a strap or riser lands on its lane
 risers = []          # (net, x, y, layer) rising from below the channel
 to_top = []          # (net, x, y) straps run on to the top edge, None for a guard
 LANE_Y = {}
 LANE_WIDTH = {}
 LANE_PIN = {}
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def box(layer, x1, y1, x2, y2):
-    shape = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-    top.shapes(layout.layer(*LAYER[layer])).insert(shape)
-
-
-def horizontal(layer, x1, x2, y, width=WIRE):
-    box(layer, x1, y - width / 2, x2, y + width / 2)
-
-
-def vertical(layer, x, y1, y2, width=WIRE):
-    box(layer, x - width / 2, y1, x + width / 2, y2)
-
-
-def via(x, y, lower, upper):
-    """Cuts from Metal<lower> up to Metal<upper>.
-
-    Metals in between get a pad, the two ends a square as wide as a wire, so
-    that two vias on one strap leave no notch between their pads."""
-    for level in range(lower, upper):
-        box(f"Via{level}", x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
-    for level in range(max(lower, 2), upper + 1):
-        size = PAD if lower < level < upper else WIRE
-        box(f"Metal{level}", x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def place(kind, x, y, **parameters):
-    key = (kind, tuple(sorted(parameters.items())))
-    if key not in pcells:
-        pcells[key] = layout.create_cell(kind, "SG13_dev", parameters)
-    top.insert(pya.DCellInstArray(pcells[key].cell_index(), pya.DTrans(snap(x), snap(y))))
-
-
-def microns(value):
-    return f"{value:g}u"
-
-
-# ==============================================================================
-# Fingers
-# ==============================================================================
-class Finger:
-    """One single-gate PCell at (x, y): strip centres, gate span and outline."""
-
-    def __init__(self, model, w, l, x, y):
-        self.x, self.y = x, y
-        narrow = w < 0.3 - 1e-9                  # the PCell widens source and drain to 0.3
-        self.height = 0.3 if narrow else w
-        self.left = x + 0.15
-        self.right = x + l + (0.59 if narrow else 0.53)
-        start = x + (0.37 if narrow else 0.34)
-        self.gate = (start, start + l)
-        self.length = l + (0.74 if narrow else 0.68)
-        self.middle = y + self.height / 2
-        place(model, x, y, w=microns(w), l=microns(l), ng=1)
-
-    @property
-    def top(self):
-        return self.y + self.height
-
-    def gate_contact(self, side, reach=(), below=False, at=None):
-        """Poly contacts at one end of the gate and a Metal1 bar through them,
-        on to every x in reach. Returns the bar's centre line."""
-        start, end = self.gate
-        edge = self.y if below else self.top
-        sign = -1 if below else 1
-        if at is not None:
-            box("GatPoly", start, edge, end, edge + sign * 0.57)
-            contacts = [at]
-        elif end - start < 0.3:
-            # short gate: a wider landing, kept 0.1 off the active
-            centre = (start + end) / 2
-            box("GatPoly", centre - 0.15, edge + sign * 0.10, centre + 0.15, edge + sign * 0.57)
-            box("GatPoly", start, edge, end, edge + sign * 0.10)
-            contacts = [centre]
-        else:
-            box("GatPoly", start, edge, end, edge + sign * 0.57)
-            count = 1 if end - start < 2 else 2
-            first, step = (start + 0.15, 0.5) if side == "L" else (end - 0.15, -0.5)
-            contacts = [first + step * i for i in range(count)]
-        for centre in contacts:
-            box("Cont", centre - 0.08, edge + sign * 0.34, centre + 0.08, edge + sign * 0.50)
-        line = edge + sign * GATE_LINE
-        x1 = min([min(contacts) - 0.15] + [x - WIRE / 2 for x in reach])
-        x2 = max([max(contacts) + 0.15] + [x + WIRE / 2 for x in reach])
-        horizontal("Metal1", x1, x2, line)
-        return line
-
-    def strip_pad(self, x, at_top):
-        """Metal1 landing for a via at one end of a strip, and its y."""
-        y = self.top - 0.19 if at_top else self.y + 0.19
-        box("Metal1", x - 0.15, y - 0.19, x + 0.15, y + 0.19)
-        return y
 
 
 # Wires into the region on a column's left run on Metal1, into the one on its
@@ -574,8 +455,7 @@ def draw_top_pins():
     for net, x, y in to_top:
         vertical("Metal2", x, y - WIRE / 2, edge)
         if net:
-            label = pya.DText(net, snap(x), snap(edge - 0.3))
-            top.shapes(layout.layer(*LAYER["Metal2.text"])).insert(label)
+            canvas.label(net, x, edge - 0.3, "Metal2")
 
 
 # ==============================================================================
@@ -833,8 +713,7 @@ def draw_lanes(left, right):
     vertical("Metal2", tie, LANE_Y["S1"] - WIRE / 2, LANE_Y["VREF"] + WIRE / 2)
 
     for net, x in pin_x.items():
-        label = pya.DText(net, snap(x), snap(LANE_Y[net]))
-        top.shapes(layout.layer(*LAYER["Metal3.text"])).insert(label)
+        canvas.label(net, x, LANE_Y[net], "Metal3")
 
 
 # ==============================================================================
@@ -879,10 +758,7 @@ def main():
 
     draw_risers()
     draw_lanes(edge, right)
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(OUTPUT))
-    size = top.dbbox()
-    print(f"core: {size.width():.1f} x {size.height():.1f} um, written to {OUTPUT.relative_to(ROOT)}")
+    canvas.write()
 
 
 if __name__ == "__main__":
