@@ -21,24 +21,27 @@ build/.setup:
 	mkdir -p build && touch $@
 
 # ------------------------------------------------------------------------------
-# drawn core: GDS from the script, then the merged extraction that the channel
-# configuration simulates
+# drawn blocks: GDS from each script, then the merged extraction that the
+# channel configurations simulate
 # ------------------------------------------------------------------------------
-layout: build/layout/core.gds
+DRAWN := core
+
+layout: $(DRAWN:%=build/layout/%.gds)
 
 # Bytecode stays out of the kit's tree.
-build/layout/core.gds: layout/core.py
-	PYTHONDONTWRITEBYTECODE=1 $(PYTHON_EXE) layout/core.py
+build/layout/%.gds: layout/%.py layout/drawing.py
+	PYTHONDONTWRITEBYTECODE=1 $(PYTHON_EXE) layout/$*.py
 
 layout-plot: build/layout/core.gds
 	PYTHONDONTWRITEBYTECODE=1 $(PYTHON_EXE) layout/plot_core.py
 
-extract: build/extracted/core_merged.spice
+extract: $(DRAWN:%=build/extracted/%_merged.spice)
 
-build/extracted/core_merged.spice: build/layout/core.gds spice/core.spice spice/pd_mirror.spice \
-                                   spice/tl_loop.spice spice/trim_dac.spice spice/bias.spice
-	$(SIGNOFF) extract signoff/core.toml core
-	$(PYTHON) -m onaratiopulse.extraction build/extracted/core.spice $@
+build/extracted/core_merged.spice: spice/pd_mirror.spice spice/tl_loop.spice spice/trim_dac.spice spice/bias.spice
+
+build/extracted/%_merged.spice: build/layout/%.gds spice/%.spice
+	$(SIGNOFF) extract signoff/$*.toml $*
+	$(PYTHON) -m onaratiopulse.extraction build/extracted/$*.spice $@
 
 # ------------------------------------------------------------------------------
 # window counter: stock flow, timing at slow and fast, route and KLayout DRC
