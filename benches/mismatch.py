@@ -6,9 +6,9 @@ from onaratiopulse import channelsim, spicerun
 
 
 def main():
-    # The mismatch row is defined on the schematic, so the drawn core's
+    # The mismatch rows are defined on the schematic, so every drawn leaf's
     # extraction is swapped for its schematic here.
-    code, rates, in_range = channelsim.trim_search(schematic_core=True)
+    code, rates, in_range = channelsim.trim_search(schematic=True)
     for trial, rate in sorted(rates.items()):
         print(f"code{trial}_hz = {rate:.6g}")
     residual = channelsim.relative_error(rates[code], 1)

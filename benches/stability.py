@@ -65,9 +65,9 @@ def main():
     if not LOOPS:
         raise spicerun.SimulationError("no loop is listed")
     folder = spicerun.run_folder()
-    # Loops are opened at named schematic devices, which the flat extraction
-    # of the drawn core lacks, so this bench runs on the core's schematic.
-    text = spicerun.netlist_text(schematic_core=True)
+    # Loops are opened at named schematic devices, which the flat extractions
+    # lack, so this bench runs on the schematic of every drawn leaf.
+    text = spicerun.netlist_text(schematic=True)
     margins = {}
     for name, path, device, net in LOOPS:
         broken, top = loopgain.break_at_gate(text, "core", path, device, net)

@@ -61,10 +61,10 @@ wrdata {record} v(pulse)
 """
 
 
-def channel_rate(ratio, ib, code, name, temp=None, schematic_core=False):
+def channel_rate(ratio, ib, code, name, temp=None, schematic=False):
     """Mean rate of one transient over PERIODS whole periods."""
     record = f"{name}.pulse"
-    spicerun.simulate(name, channel_deck(ratio, ib, code, record, temp), schematic_core=schematic_core)
+    spicerun.simulate(name, channel_deck(ratio, ib, code, record, temp), schematic=schematic)
     return pulserate.record_rate(spicerun.run_folder() / record, PERIODS, SKIP)
 
 
@@ -94,7 +94,7 @@ def choose_code(rate_at, target):
     return chosen, low <= target <= high
 
 
-def trim_search(name="trim", ratio=1, ib=10e-9, temp=None, schematic_core=False):
+def trim_search(name="trim", ratio=1, ib=10e-9, temp=None, schematic=False):
     """Five runs: codes 0 and 31, the interpolated code and its two neighbours.
 
     Returns the chosen code, the rate at every simulated code, and whether the
@@ -104,7 +104,7 @@ def trim_search(name="trim", ratio=1, ib=10e-9, temp=None, schematic_core=False)
 
     def at(code):
         if code not in rates:
-            rates[code] = channel_rate(ratio, ib, code, f"{name}_code{code}", temp, schematic_core)
+            rates[code] = channel_rate(ratio, ib, code, f"{name}_code{code}", temp, schematic)
         return rates[code]
 
     chosen, in_range = choose_code(at, ideal_rate(ratio))

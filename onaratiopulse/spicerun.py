@@ -7,8 +7,8 @@ signoff hands a command bench the corner's model header and the cells'
 netlist through SIGNOFF_HEADER and SIGNOFF_NETLIST, and a run folder through
 SIGNOFF_DIR.  The levels above the listed cells (core, channel) are read from
 spice/ unless the netlist already defines them.  Once the core is drawn, the
-netlist holds its extraction; a bench that must run on the schematic core
-swaps in the core's schematic files.
+netlist holds the extractions of the drawn leaves; a bench that must run on
+the schematic swaps in the schematic files of every drawn leaf.
 """
 
 import os
@@ -20,7 +20,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ("core", "channel")
-CORE_SCHEMATIC = ("pd_mirror", "tl_loop", "trim_dac", "bias", "core")
+# Every drawn leaf with the blocks drawn inside it, as spice/ holds them
+DRAWN_SCHEMATIC = ("pd_mirror", "tl_loop", "trim_dac", "bias", "core", "integrator", "comparator", "oneshot")
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                      r"no such vector|^\s*\w+\s*=\s*failed\b|measure .* failed")
 
@@ -71,23 +72,23 @@ def without_subcircuits(text, names):
     return "\n".join(kept)
 
 
-def netlist_text(schematic_core=False):
+def netlist_text(schematic=False):
     """The cells' netlist with core and channel added where it lacks them.
 
-    With schematic_core, the core and its blocks come from spice/ whatever the
-    netlist holds.
+    With schematic, every drawn leaf and the blocks inside it come from spice/
+    whatever the netlist holds.
     """
     text = Path(environment("SIGNOFF_NETLIST")).read_text()
-    if schematic_core:
-        text = without_subcircuits(text, CORE_SCHEMATIC)
-        text += "".join("\n" + (ROOT / "spice" / f"{block}.spice").read_text() for block in CORE_SCHEMATIC)
+    if schematic:
+        text = without_subcircuits(text, DRAWN_SCHEMATIC)
+        text += "".join("\n" + (ROOT / "spice" / f"{block}.spice").read_text() for block in DRAWN_SCHEMATIC)
     for level in LEVELS:
         if not re.search(rf"(?im)^\.subckt\s+{level}\s", text):
             text += "\n" + (ROOT / "spice" / f"{level}.spice").read_text()
     return text
 
 
-def simulate(name, body, netlist=None, schematic_core=False):
+def simulate(name, body, netlist=None, schematic=False):
     """Run one deck in the run folder and return its log. Any failure raises.
 
     netlist is the path of a changed netlist to use in place of the cells'.
@@ -96,7 +97,7 @@ def simulate(name, body, netlist=None, schematic_core=False):
     deck = folder / f"{name}.sp"
     if netlist is None:
         netlist = folder / "levels.spice"
-        netlist.write_text(netlist_text(schematic_core))
+        netlist.write_text(netlist_text(schematic))
     lines = [f"* {name}", f'.include "{environment("SIGNOFF_HEADER")}"', f'.include "{netlist}"', body, ".end", ""]
     deck.write_text("\n".join(lines))
     # stderr is kept apart, because its notes can land inside a printed value

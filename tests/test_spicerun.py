@@ -43,3 +43,23 @@ def test_missing_ends_fails():
 def test_stray_ends_fails():
     with pytest.raises(spicerun.SimulationError):
         spicerun.without_subcircuits(".ends core\n" + NETLIST, ["core"])
+
+
+def test_schematic_replaces_every_drawn_leaf(tmp_path, monkeypatch):
+    extracted = tmp_path / "cells.spice"
+    extracted.write_text(NETLIST)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(extracted))
+    text = spicerun.netlist_text(schematic=True)
+    assert "C1 CINT VSS 1p" not in text and "R1 A n1 1k" not in text
+    for block in spicerun.DRAWN_SCHEMATIC:
+        assert text.lower().count(f".subckt {block} ") == 1
+    assert ".subckt channel " in text.lower()
+
+
+def test_extractions_stay_without_schematic(tmp_path, monkeypatch):
+    extracted = tmp_path / "cells.spice"
+    extracted.write_text(NETLIST)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(extracted))
+    text = spicerun.netlist_text()
+    assert "C1 CINT VSS 1p" in text and "R1 A n1 1k" in text
+    assert ".subckt comparator " not in text.lower()
