@@ -4,10 +4,10 @@
 PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python
 SIGNOFF    ?= signoff
-CONFIGS    := signoff/onaratiopulse.toml signoff/core.toml signoff/crossed.toml
+CONFIGS    := onaratiopulse crossed core
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup run test pytest signoff pending layout layout-plot extract flow flow-plot mismatch-corners \
+.PHONY: setup run test pytest signoff pending $(CONFIGS:%=signoff-%) layout layout-plot extract flow flow-plot mismatch-corners \
         crossed-benches mismatch-tt datasheet-runs model-records datasheet-plots characteristics counter cosim review-r1 \
         review-r2 review-r3 review-budgets clean
 
@@ -61,16 +61,25 @@ run: setup extract
 # ------------------------------------------------------------------------------
 # tests: sign-off of every configuration, open items, unit tests
 # ------------------------------------------------------------------------------
+# The configurations run side by side, so that the cores stay busy while the
+# longest transients finish. Each gets a share of the cores; the shares add up
+# to more than the machine has, because the short configurations end early.
+CORES_onaratiopulse := 8
+CORES_crossed       := 6
+CORES_core          := 2
+
 test: setup extract
 	@status=0; \
-	for config in $(CONFIGS); do \
-	    echo "==== signoff run $$config"; \
-	    $(SIGNOFF) run $$config || status=1; \
-	done; \
+	$(MAKE) --no-print-directory -k -j $(words $(CONFIGS)) --output-sync=target \
+	    $(CONFIGS:%=signoff-%) || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	echo "==== unit tests"; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	exit $$status
+
+$(CONFIGS:%=signoff-%): signoff-%:
+	@echo "==== signoff run signoff/$*.toml"
+	@$(SIGNOFF) run -j $(or $(CORES_$*),2) signoff/$*.toml
 
 pending:
 	@echo "==== open items (signoff/pending)"
