@@ -34,6 +34,8 @@ XCDRAIN  cint      vss       cparasitic c=10f
 
 XDUT     cint vth rstb vref vss                            integrator
 XCMP     vth cint trip ibs vdd vss                         comparator
+
+* comparator bias, sunk as by the core's cascoded copy of IREF
 IIBS     ibs       vss       10n
 RIBS     ibs       vss       10G
 XWTRIP   trip      vss       cparasitic c=5f
