@@ -12,7 +12,7 @@
 * stage here made the simulator stall with 200 ns maximum steps. Its widths are
 * small, because its gate charge holds TRIP near the threshold while TRIPB swings.
 XMAP   TRIPB TRIP  VDD   VDD  sg13_lv_pmos w=0.75u l=0.5u ng=1 m=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u ; long, soft edge on a slow TRIP, small load on TRIP
-XMAN   TRIPB TRIP  VSS   VSS  sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum width, threshold 0.58 V with XMAP
+XMAN   TRIPB TRIP  VSS   VSS  sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u ; minimum width, threshold 0.58 V with XMAP, junctions as drawn
 XMBP   SET   TRIPB VDD   VDD  sg13_lv_pmos w=1u   l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum logic
 XMBN   SET   TRIPB VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum logic
 
@@ -25,7 +25,15 @@ XMBN   SET   TRIPB VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0
 * set a latch up to one step early. The only state is the charge on CHOLD,
 * which starts empty at power-up and so gives one reset pulse.
 XMDN   HOLD  SET   VSS   VSS  sg13_lv_nmos w=2u   l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; empties 0.5 pF in under 1 ns
-XRHOLD VDD   HOLD  VSS   rppd w=0.5u l=195u b=0                                                      ; 100 kOhm, rppd for its tight corners
+* The 100 kOhm is drawn as six straight segments side by side. Their five extra
+* pairs of heads add 0.7%, so each segment is 32.27 um, not 32.5 um, which keeps
+* the 99.16 kOhm of one 195 um bar at typical.
+XRHOLD1 VDD  RH1   VSS   rppd w=0.5u l=32.27u b=0                                                    ; 100 kOhm in all, rppd for its tight corners
+XRHOLD2 RH1  RH2   VSS   rppd w=0.5u l=32.27u b=0                                                    ; segment
+XRHOLD3 RH2  RH3   VSS   rppd w=0.5u l=32.27u b=0                                                    ; segment
+XRHOLD4 RH3  RH4   VSS   rppd w=0.5u l=32.27u b=0                                                    ; segment
+XRHOLD5 RH4  RH5   VSS   rppd w=0.5u l=32.27u b=0                                                    ; segment
+XRHOLD6 RH5  HOLD  VSS   rppd w=0.5u l=32.27u b=0                                                    ; segment
 XCHOLD HOLD  VSS   cap_cmim w=18.2u l=18.2u                                                          ; 0.5 pF, 34 to 50 ns pulse over corners
 
 * ------------------------------------------------------------------------------
