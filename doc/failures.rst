@@ -449,3 +449,49 @@ Cause
 Fix
    Measure results get names that no node has (trip_10n, period_start).
 
+
+28. Trimmed grid tilted at ff_hot
+---------------------------------
+
+Failure
+   After the trim at ratio 1 the grid at ff_hot ran from +2.10% at
+   (0.25, 100 nA) to -2.15% at (4, 2 nA) (channel bench, extracted core),
+   and the core alone showed the same tilt (1.81%).
+
+Cause
+   ``make review-loop`` separated the terms on the core's schematic. The
+   input mirrors at their real output level gave -1.2% at 100 nA at most,
+   and the output mirror and the loop's inversion level less. The loop term
+   itself followed the ratio: M4's drain sat on OUTIN, which moves from
+   0.34 V at ratio 0.25 to 0.60 V at ratio 4, and at 70 C M4's gate-edge
+   drain junction (29 pA at 10 nA) and its gate-to-drain tunnelling (25 pA)
+   grow with that drain voltage. The 10u/1u follower on IB drew another
+   13 pA of gate tunnelling, -0.7% at I_B = 2 nA.
+
+Fix
+   M3 and M4 drive their outputs through 4u/0.5u pMOS cascodes whose gates
+   sit on IB and SUM, one follower shift below Q and P, so both drains stay
+   that shift below S2 at every ratio. Each cascode has its well on its
+   source, so its own junction current returns to its branch. The M1 and M2
+   followers are 4u/1u. The core alone now tracks within 0.29% at ff_hot,
+   0.73% at tt and 1.05% at ss_cold, and the channel's grid within 0.81%,
+   1.02% and 1.59%. Putting the wells of M3 and M4 on S2 instead brought tt
+   and ss_cold to 0.25% and 0.48% but ff_hot to 1.54% (core alone,
+   schematic), so the wells stay on VREF.
+
+29. Operating point lost with the cascodes
+------------------------------------------
+
+Failure
+   In ``make mismatch-corners`` the ss_cold sample with seed 18 stopped at
+   code 23 with 'Transient op failed, timestep too small' after Newton, gmin
+   and source stepping had all failed.
+
+Cause
+   The stepping methods passed through states with both new cascodes off,
+   where D3 and D4 float and the S2 loop has no gain.
+
+Fix
+   The loop's subcircuit carries a nodeset of 0.7 V on D3 and D4, which only
+   starts the search. The same sample then converged, and the start-up bench
+   from a supply ramp settles in 1.11 ms at ss_cold as before.

@@ -27,9 +27,11 @@ MIRROR = """
 """
 
 LOOP = """
-            XF1    pmos   10     1      VSS     SUM     P       s     L
-            XF2    pmos   10     1      VSS     IB      Q       s     L
+            XF1    pmos   4      1      VSS     SUM     P       s     L
+            XF2    pmos   4      1      VSS     IB      Q       s     L
             XFX    pmos   10     0.5    VSS     IA      XB      s     L
+            XM3C   pmos   4      0.5    IA      IB      D3      s     L
+            XM4C   pmos   4      0.5    OUTIN   SUM     D4      s     L
             XS     pmos   20     10     S2      VBP     VDD     d     R
             XBP    pmos   4      10     P       VBP     VDD     s     L
             XBQ    pmos   4      10     Q       VBP     VDD     s     L
@@ -77,13 +79,13 @@ BIAS = """
 """
 
 # Translinear quad, drain and gate of each device, rows of fingers
-QUAD = {"M1": ("SUM", "P"), "M2": ("IB", "Q"), "M3": ("IA", "Q"), "M4": ("OUTIN", "P")}
+QUAD = {"M1": ("SUM", "P"), "M2": ("IB", "Q"), "M3": ("D3", "Q"), "M4": ("D4", "P")}
 QUAD_W, QUAD_L = 10.0, 1.5
 QUAD_TOP = "M1 M2 M2 M1 M1 M2 M2 M1"       # on S1
 QUAD_BOTTOM = "M3 M4 M4 M3 M3 M4 M4 M3"    # on S2
 
 # Trim DAC units per branch: R reference, F fixed, 0 to 4 the bits
-DAC_COUNTS = {"R": 64, "F": 52, "4": 16, "3": 8, "2": 4, "1": 2, "0": 1}
+DAC_COUNTS = {"R": 58, "F": 46, "4": 16, "3": 8, "2": 4, "1": 2, "0": 1}
 
 
 def dac_order(counts):
@@ -146,9 +148,9 @@ MIRROR_PLAN = [
 
 LOOP_PLAN = [
     ("quad", "", {}),
-    ("straps", "P Q SUM IB S1 S2 IA OUTIN XB", {"pad": 1.0}),
-    ("column", "tap:P XF1 | tap:Q XF2 | tap:XB XFX", {"well": True}),
-    ("straps", "VSS S2", {"pad": 1.2}),
+    ("straps", "P Q SUM IB S1 S2 D3 D4 IA XB", {"pad": 1.0}),
+    ("column", "tap:P XF1 | tap:Q XF2 | tap:XB XFX | tap:D3 XM3C | tap:D4 XM4C", {"well": True}),
+    ("straps", "VSS S2 IA OUTIN", {"pad": 1.2}),
     ("column", "tap:VDD XS XS XS XS XS XS XS XS XS XS tap:VDD", {"well": "VDD"}),
     ("straps", "VDD VBP", {}),
     ("column", "tap:VDD XPB XPB XPB XPB XPB XPB XPB XPB XPB XPB tap:VDD", {"well": "VDD"}),

@@ -26,8 +26,8 @@ def ideal_rate(ratio):
 
 
 def trim_gain(code):
-    """Nominal I1 / Iref of a trim code: 52 fixed units and the code's units over 64 reference units."""
-    return (52 + code) / 64
+    """Nominal I1 / Iref of a trim code: 46 fixed units and the code's units over 58 reference units."""
+    return (46 + code) / 58
 
 
 def stop_time(ratio, code, margin=0.8):

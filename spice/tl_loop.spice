@@ -22,18 +22,38 @@ XM1     SUM   P     VREF  VREF  sg13_lv_pmos w=10u l=1.5u ng=1 m=4 as=3.4p ad=3.
 XM2     IB    Q     VREF  VREF  sg13_lv_pmos w=10u l=1.5u ng=1 m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * M3, I_A from S2
-XM3     IA    Q     S2    VREF  sg13_lv_pmos w=10u l=1.5u ng=1 m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM3     D3    Q     S2    VREF  sg13_lv_pmos w=10u l=1.5u ng=1 m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * M4, Iout from S2
-XM4     OUTIN P     S2    VREF  sg13_lv_pmos w=10u l=1.5u ng=1 m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM4     D4    P     S2    VREF  sg13_lv_pmos w=10u l=1.5u ng=1 m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* ==============================================================================
+* Drain cascodes of M3 and M4
+* ==============================================================================
+
+* Without them, M4's drain follows OUTIN from 0.34 to 0.60 V over the ratio
+* range, and at ff_hot its drain leakage and output conductance moved the
+* trimmed grid by +1.7% at ratio 0.25 and -1.2% at ratio 4 (core alone). The
+* gates sit one follower shift below P and Q, so both drains stay about that
+* shift below S2 at every ratio. Each cascode has its well on its source,
+* so its drain leakage returns to the branch it belongs to.
+XM3C    IA    IB    D3    D3    sg13_lv_pmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; small gate, little tunnelling into IB
+XM4C    OUTIN SUM   D4    D4    sg13_lv_pmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; matched to XM3C
+
+* Starting guesses for the operating point only. With a mismatch draw at
+* ss_cold (seed 18, code 23) Newton, gmin and source stepping all stalled with
+* both cascodes off; the solution found from here is the circuit's own.
+.nodeset v(D3)=0.7 v(D4)=0.7
 
 * ==============================================================================
 * Gate followers
 * ==============================================================================
 
-* 10u/1u with the well on its source, about 0.2 V of shift at 40 nA
-XF1     VSS   SUM   P     P     sg13_lv_pmos w=10u l=1u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XF2     VSS   IB    Q     Q     sg13_lv_pmos w=10u l=1u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* 4u/1u with the well on its source, about 0.2 V of shift at 40 nA. Gate
+* tunnelling of the 10u/1u followers drew 13 pA from IB at ff_hot, 0.7% of
+* I_B at 2 nA.
+XF1     VSS   SUM   P     P     sg13_lv_pmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XF2     VSS   IB    Q     Q     sg13_lv_pmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * follower bias, two 20 nA units each
 XBP     P     VBP   VDD   VDD   sg13_lv_pmos w=2u l=10u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -22,20 +22,20 @@ XCC    IREF   VSS   cap_cmim w=52u l=52u
 
 * Cascodes are built from one unit (m = units in the branch), so every
 * unit drain sits at one level whatever the branch weight
-XCR    IREF   VCN   DR     VSS  sg13_lv_nmos w=0.15u l=200u ng=1 m=64 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; W/L = 0.00075 sets DR near 0.18 V
+XCR    IREF   VCN   DR     VSS  sg13_lv_nmos w=0.15u l=200u ng=1 m=58 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; W/L = 0.00075 sets DR near 0.18 V
 
-* W/L = 0.0015 keeps VGI above VSS at 160 pA and 70 C. One instance with m = 64
-* draws its threshold mismatch with sigma scaled by the whole branch area, as 64
+* W/L = 0.0015 keeps VGI above VSS at 170 pA and 70 C. One instance with m = 58
+* draws its threshold mismatch with sigma scaled by the whole branch area, as 58
 * separate units would add up to, and simulates far faster. The kit draws the
 * width error once per instance, so the branch current spread is pessimistic.
-XR     DR     VGI   VSS    VSS  sg13_lv_nmos w=0.3u l=200u ng=1 m=64 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 64 units, one LSB each at 10 nA
+XR     DR     VGI   VSS    VSS  sg13_lv_nmos w=0.3u l=200u ng=1 m=58 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 58 units, one LSB each at 10 nA
 
 * ------------------------------------------------------------------------------
 * Fixed branch
 * ------------------------------------------------------------------------------
 
-XCF    SUM    VCN   DF     VSS  sg13_lv_nmos w=0.15u l=200u ng=1 m=52 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; cascode unit, m = 52
-XFX    DF     VGI   VSS    VSS  sg13_lv_nmos w=0.3u l=200u ng=1 m=52 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 52 units, fixed share 52/64 = 0.8125
+XCF    SUM    VCN   DF     VSS  sg13_lv_nmos w=0.15u l=200u ng=1 m=46 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; cascode unit, m = 46
+XFX    DF     VGI   VSS    VSS  sg13_lv_nmos w=0.3u l=200u ng=1 m=46 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 46 units, fixed share 46/58 = 0.793, code 12 gives Iref
 
 * ------------------------------------------------------------------------------
 * Bit 0
