@@ -4,7 +4,7 @@
 * ------------------------------------------------------------------------------
 .include channel_tb.spice
 .include ../spice/core.spice
-.include ../spice/channel.spice
+.include ../spice/channel_loaded.spice
 
 .param ia=10n ib=10n code=15
 VDDSRC   supply    0  {vdd}

@@ -4,7 +4,7 @@
 * ------------------------------------------------------------------------------
 .include channel_tb.spice
 .include ../spice/core.spice
-.include ../spice/channel.spice
+.include ../spice/channel_loaded.spice
 
 .param ia=15n ib=50n code=15
 VDDSRC   supply    0  {vdd}

@@ -123,11 +123,11 @@ op
 # ------------------------------------------------------------------------------
 def detached_channel():
     """The channel with the core's output on its own port CORE_OUT."""
-    text = (spicerun.ROOT / "spice" / "channel.spice").read_text()
+    text = (spicerun.ROOT / "spice" / spicerun.LEVELS["channel"]).read_text()
     header = re.compile(r"(?im)^\.subckt\s+channel\s+(.*)$")
     core = re.compile(r"(?im)^(XCORE\s+(?:\S+\s+){8})CINT(\s)")
     if len(header.findall(text)) != 1 or len(core.findall(text)) != 1:
-        raise spicerun.SimulationError("channel.spice no longer has one header and one XCORE line with CINT ninth")
+        raise spicerun.SimulationError(f"{spicerun.LEVELS['channel']} no longer has one header and one XCORE line with CINT ninth")
     text = header.sub(lambda match: f".subckt channel_detached {match[1]} CORE_OUT", text)
     text = core.sub(lambda match: f"{match[1]}CORE_OUT{match[2]}", text)
     return re.sub(r"(?im)^\.ends\s+channel\b", ".ends channel_detached", text)

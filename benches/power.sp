@@ -4,7 +4,7 @@
 * ------------------------------------------------------------------------------
 .include channel_tb.spice
 .include ../spice/core.spice
-.include ../spice/channel.spice
+.include ../spice/channel_loaded.spice
 
 .param ia=100n ib=100n code=15
 VDDSRC   supply    0  {vdd}

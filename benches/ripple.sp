@@ -4,7 +4,7 @@
 * ------------------------------------------------------------------------------
 .include channel_tb.spice
 .include ../spice/core.spice
-.include ../spice/channel.spice
+.include ../spice/channel_loaded.spice
 
 .param ia=2n ib=2n code=15 ripple=0
 VDDSRC   supply_dc 0          {vdd}

@@ -4,7 +4,7 @@
 * ------------------------------------------------------------------------------
 .include channel_tb.spice
 .include ../spice/core.spice
-.include ../spice/channel.spice
+.include ../spice/channel_loaded.spice
 
 .param ia=2n ib=2n code=15
 VDDSRC   supply    0  pwl(0 0 10u {vdd})

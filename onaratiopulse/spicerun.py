@@ -19,7 +19,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ("core", "channel")
+# levels above the listed cells, and their files in spice/
+LEVELS = {"core": "core.spice", "channel": "channel_loaded.spice"}
+
 # Every drawn leaf with the blocks drawn inside it, as spice/ holds them
 DRAWN_SCHEMATIC = ("pd_mirror", "tl_loop", "trim_dac", "bias", "core", "integrator", "comparator", "oneshot")
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
@@ -82,9 +84,9 @@ def netlist_text(schematic=False):
     if schematic:
         text = without_subcircuits(text, DRAWN_SCHEMATIC)
         text += "".join("\n" + (ROOT / "spice" / f"{block}.spice").read_text() for block in DRAWN_SCHEMATIC)
-    for level in LEVELS:
+    for level, file in LEVELS.items():
         if not re.search(rf"(?im)^\.subckt\s+{level}\s", text):
-            text += "\n" + (ROOT / "spice" / f"{level}.spice").read_text()
+            text += "\n" + (ROOT / "spice" / file).read_text()
     return text
 
 

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* channel.spice        Ratio-to-rate channel top level
+* channel.spice        Ratio-to-rate channel top level, as drawn
 * ------------------------------------------------------------------------------
 .subckt channel VDD VSS VREF IREF PDA PDB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PULSE
 
@@ -7,19 +7,4 @@ XCORE   IREF PDA PDB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CINT IBS VREF VDD VSS  core
 XINT    CINT VTH RSTB VREF VSS                                          integrator
 XCMP    VTH CINT TRIP IBS VDD VSS                                       comparator
 XSHOT   TRIP RSTB PULSE VDD VSS                                         oneshot
-
-* estimated wire loads
-XWCINT  CINT   VSS  cparasitic c=10f
-XWVTH   VTH    VSS  cparasitic c=5f
-XWIBS   IBS    VSS  cparasitic c=15f
-XWTRIP  TRIP   VSS  cparasitic c=5f
-XWRSTB  RSTB   VSS  cparasitic c=10f
-XWPULSE PULSE  VSS  cparasitic c=10f
-XWVREF  VREF   VSS  cparasitic c=30f
-XWVDD   VDD    VSS  cparasitic c=30f
-XWTRIM4 TRIM4  VSS  cparasitic c=5f
-XWTRIM3 TRIM3  VSS  cparasitic c=5f
-XWTRIM2 TRIM2  VSS  cparasitic c=5f
-XWTRIM1 TRIM1  VSS  cparasitic c=5f
-XWTRIM0 TRIM0  VSS  cparasitic c=5f
 .ends channel
