@@ -4,12 +4,12 @@
 PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python
 SIGNOFF    ?= signoff
-CONFIGS    := onaratiopulse crossed core
+CONFIGS    := onaratiopulse crossed core integrator comparator oneshot channel
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup run test pytest signoff pending $(CONFIGS:%=signoff-%) layout layout-plot extract flow flow-plot mismatch-corners \
+.PHONY: setup run test pytest signoff pending $(CONFIGS:%=signoff-%) layout layout-plot extract leaves flow flow-plot mismatch-corners \
         crossed-benches mismatch-tt datasheet-runs model-records datasheet-plots characteristics counter cosim review-r1 \
-        review-r2 review-r3 review-budgets clean
+        review-r2 review-r3 review-loop pin-levels review-budgets clean
 
 # ------------------------------------------------------------------------------
 # set-up
@@ -24,9 +24,9 @@ build/.setup:
 # drawn blocks: GDS from each script, then the merged extraction that the
 # channel configurations simulate
 # ------------------------------------------------------------------------------
-DRAWN := core
+DRAWN := core integrator oneshot
 
-layout: $(DRAWN:%=build/layout/%.gds)
+layout: $(DRAWN:%=build/layout/%.gds) build/layout/channel.gds
 
 # Bytecode stays out of the kit's tree.
 build/layout/%.gds: layout/%.py layout/drawing.py
@@ -35,13 +35,24 @@ build/layout/%.gds: layout/%.py layout/drawing.py
 layout-plot: build/layout/core.gds
 	PYTHONDONTWRITEBYTECODE=1 $(PYTHON_EXE) layout/plot_core.py
 
-extract: $(DRAWN:%=build/extracted/%_merged.spice)
+extract: leaves build/extracted/channel_merged.spice
+
+leaves: $(DRAWN:%=build/extracted/%_merged.spice)
 
 build/extracted/core_merged.spice: spice/pd_mirror.spice spice/tl_loop.spice spice/trim_dac.spice spice/bias.spice
 
 build/extracted/%_merged.spice: build/layout/%.gds spice/%.spice
 	$(SIGNOFF) extract signoff/$*.toml $*
 	$(PYTHON) -m onaratiopulse.extraction build/extracted/$*.spice $@
+
+# The channel macro places the four blocks' layouts. Its configuration names
+# the merged netlist, which signoff extract would read back, so the rule
+# passes an empty one.
+build/layout/channel.gds: $(DRAWN:%=build/layout/%.gds)
+
+build/extracted/channel_merged.spice: build/layout/channel.gds $(wildcard spice/*.spice)
+	$(SIGNOFF) extract -D extracted= signoff/channel.toml channel
+	$(PYTHON) -m onaratiopulse.extraction build/extracted/channel.spice $@
 
 # ------------------------------------------------------------------------------
 # window counter: stock flow, timing at slow and fast, route and KLayout DRC
@@ -67,6 +78,7 @@ run: setup extract
 CORES_onaratiopulse := 8
 CORES_crossed       := 6
 CORES_core          := 2
+CORES_channel       := 3
 
 test: setup extract
 	@status=0; \
@@ -157,6 +169,14 @@ review-r2: setup
 review-r3: setup
 	$(SIGNOFF) sim review/review.toml r3_diodes --corner tt
 	$(SIGNOFF) sim review/review.toml r3_diodes --corner ff_hot
+
+# loop, mirror and leakage terms of the trimmed grid, on the core alone
+review-loop: setup
+	$(SIGNOFF) sim review/review.toml loop_terms --corner tt,ss_cold,ff_hot -j 3 --out build/review_loop
+
+# VREF load, IREF and anode levels and the TRIM threshold, for the datasheet
+pin-levels: setup
+	$(SIGNOFF) sim review/review.toml pin_levels --corner tt,ss_cold,ff_hot -j 3 --out build/pin_levels
 
 # comparator delay and power, one-shot logic delay, on the detector testbench
 review-budgets: setup

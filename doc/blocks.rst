@@ -97,7 +97,7 @@ figure and the reason it was accepted for now.
      - 52 deg worst
      - met
    * - trim_dac
-     - I1 at codes 0, 12, 31 (52 fixed and 64 reference units)
+     - I1 at codes 0, 12, 31 (46 fixed and 58 reference units)
      - 8.125, 10.0, 12.97 nA
      - see ``core_dc`` (``iout_code*`` at ratio 1)
      - gain error removed by trim

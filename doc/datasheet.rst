@@ -14,7 +14,7 @@ proportional to their ratio,
 .. code-block:: text
 
    f = F0 * (I1 / Iref) * I_A / I_B     F0 = Iref / (C_int * dV) = 20 kHz
-   I1 = Iref * (52 + code) / 64        code 12 gives I1 = Iref
+   I1 = Iref * (46 + code) / 58        code 12 gives I1 = Iref
 
 Light-source drive and tissue loss that both wavelengths share cancel in the
 ratio, so no absolute converter sits behind either photodiode. The reset
@@ -205,8 +205,8 @@ The following figures come from the same run (channel and model benches).
 5. Trim
 -------
 
-The trim DAC adds 0 to 31 units of Iref/64 to 52 fixed units, so the
-channel's gain runs from 0.8125 to 1.297 of nominal, and code 12 is nominal.
+The trim DAC adds 0 to 31 units of Iref/58 to 46 fixed units, so the
+channel's gain runs from 0.793 to 1.328 of nominal, and code 12 is nominal.
 Each branch is steered between the loop and a dump on VREF, so every unit
 stays saturated. The trim code is chosen at ratio 1 and I_B = 10 nA by
 interpolating between the rates at codes 0 and 31, then simulating that code

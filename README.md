@@ -6,7 +6,7 @@
 onaratiopulse is a ratiometric optical front end for a wearable patch, built on IHP SG13G2 low-voltage
 devices at 1.2 V. Two photodiode currents enter and one pulse train leaves, at a rate of
 
-    f = F0 * (I1 / Iref) * I_A / I_B     F0 = Iref / (C_int * dV) = 20 kHz     I1 = Iref * (52 + code) / 64
+    f = F0 * (I1 / Iref) * I_A / I_B     F0 = Iref / (C_int * dV) = 20 kHz     I1 = Iref * (46 + code) / 58
 
 so trim code 12 gives exactly F0. Light-source drive and tissue loss that both wavelengths share cancel in the
 ratio, so no absolute converter sits behind either photodiode. Reset level, threshold and photodiode cathodes
@@ -98,7 +98,7 @@ The plan asks for 4 sigma of headroom at both cap corners, so ff_hot falls short
 `signoff/pending`. It met 4.0 sigma before the comparator's mirror was shortened for its delay budget.
 
 The core is drawn by `layout/core.py` as one common-centroid block, shown below (516 x 215 um). The MIM
-capacitors sit along the bottom edge, the trim DAC's 147 unit rows and their cascodes above them, the three
+capacitors sit along the bottom edge, the trim DAC's 135 unit rows and their cascodes above them, the three
 photocurrent mirrors and the translinear quad along the top, and the bias devices at the right.
 
 ![drawn core](doc/core_layout.png)
