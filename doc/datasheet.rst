@@ -80,6 +80,58 @@ with its cathode on VREF and its anode on PDA or PDB.
      - digital output
      - one pulse of 30 to 60 ns per conversion, VDD logic
 
+The levels below are what the pins need from the chip around the channel.
+They come from ``make pin-levels`` (the channel's schematic, trim code 14, at
+the three corners), and the sources are those that every testbench uses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 44 14 14 14
+
+   * - Pin
+     - Quantity
+     - tt
+     - ss_cold
+     - ff_hot
+   * - VREF
+     - mean load at I_A = I_B = 100 nA
+     - 0.97 uA
+     - 0.90 uA
+     - 1.57 uA
+   * - VREF
+     - charge per pulse period at 100 nA
+     - 47 pC
+     - 48 pC
+     - 69 pC
+   * - IREF
+     - input voltage while it sinks 10 nA
+     - 0.555 V
+     - 0.741 V
+     - 0.403 V
+   * - PDA, PDB
+     - anode voltage at 2 nA
+     - 0.367 V
+     - 0.508 V
+     - 0.290 V
+   * - PDA, PDB
+     - anode voltage at 100 nA
+     - 0.686 V
+     - 0.773 V
+     - 0.739 V
+   * - TRIM4 to TRIM0
+     - input threshold (bit 0's inverter at VDD/2)
+     - 0.579 V
+     - 0.564 V
+     - 0.595 V
+
+The benches drive VREF from 0.9 V through 1 kOhm with 100 nF at the pin, and
+that decoupling is assumed. CINT's reset takes its 0.5 pC from the capacitor,
+not from the source. IREF is fed from a clean 1.2 V node with 2 pF and 10 GOhm
+at the pin, and its input voltage moves by less than 0.1 mV from 2 to 100 nA
+of photocurrent. The anodes stay at least 0.12 V below VREF at 100 nA and
+ss_cold, so the photodiodes are always reverse biased. Each TRIM pin is tied to
+VDD or VSS through 1 kOhm and draws no static current.
+
 The window counter (``rtl/window_counter.sv``) has the ports below.
 
 .. list-table::

@@ -305,6 +305,75 @@ from their schematics.
      - rows function_crossed, ratio_crossed and long_run; ``make
        crossed-benches``
      - all met; section 2
+   * - P1
+     - At ff_hot the trimmed grid tilts with ratio: +2.10% at
+       (0.25, 100 nA) against -2.15% at (4, 2 nA), and a ratio-1 trim
+       cannot remove a tilt.
+     - medium
+     - ``make review-loop`` split the core's error into loop, mirror,
+       leakage and output-mirror terms. The loop term dominated: M4's drain
+       followed OUTIN across the ratio range, and its drain leakage and
+       output conductance moved with it (design failure 28). Cascodes now
+       hold the drains of M3 and M4 one follower shift below S2, and the
+       followers on IB and SUM are smaller.
+     - rows ratio and core_tracking at every corner; ratio_crossed and
+       ``make crossed-benches``; ``make review-loop``
+     - RESULT_P1
+   * - P2
+     - Trim headroom at ff_hot with cap bcs is 3.6 sigma against 4, and a
+       copy of Iref with 0.5% spread (four channels) would widen the need.
+     - medium
+     - The DAC has 46 fixed and 58 reference units: 0.793 to 1.328 of
+       Iref, code 12 still nominal, 135 units.
+     - ``make mismatch-corners`` (30 seeded samples at ss_cold and ff_hot,
+       schematic); rows trim_range and trim_residual
+     - RESULT_P2
+   * - P3
+     - Comparator delay 45.8 ns at 40 nA and ss_cold against its 40 ns
+       budget.
+     - medium
+     - RESULT_P3_FIX
+     - row comparator_delay of ``signoff/comparator.toml`` on the drawn
+       comparator at every corner
+     - RESULT_P3
+   * - P4
+     - CI took 22 minutes, its tail two 5-minute start-up transients with
+       most cores idle.
+     - low
+     - ``make test`` runs every configuration side by side, each with a
+       share of the cores.
+     - the CI run's time
+     - RESULT_P4
+   * - Q2
+     - The new leaves and the macro would be simulated from Magic's
+       unmerged extractions, several times slower.
+     - high
+     - Every drawn leaf and the macro has a merged extraction, remade by
+       ``make extract``, and the channel configurations name it
+       (``extracted``). The block configurations simulate Magic's netlist
+       of their small blocks directly.
+     - ``cpu_s`` of every bench; function on the macro at tt
+     - RESULT_Q2
+   * - Q4
+     - A circuit fault that patches a layout script but not the GDS leaves
+       the copy simulating the unpatched block.
+     - medium
+     - Both circuit faults patch the schematic and the layout script alike
+       (the reset switch's length, the hold capacitor's sides), and their
+       ``build`` remakes the leaves' GDS and merged extractions.
+     - faults checks of ``signoff/onaratiopulse.toml``,
+       ``signoff/integrator.toml`` and ``signoff/oneshot.toml``
+     - RESULT_Q4
+   * - Q5
+     - Once the other blocks are drawn, the mismatch rows would run on
+       their extractions while the documents say schematic.
+     - medium
+     - One list in ``onaratiopulse.spicerun`` names every drawn leaf and
+       the blocks inside it; the mismatch and stability benches swap all of
+       them for their schematics.
+     - rows trim_range, trim_residual and stability; unit test
+       ``test_schematic_replaces_every_drawn_leaf``
+     - RESULT_Q5
 
 2. Crossed corners
 ------------------
