@@ -37,12 +37,12 @@ DEVICES = """
 #   spread A B C   units interleaved evenly, a dummy at each end
 #   plain A        A's fingers in a row, no dummies
 # share (k, n) deals a spread out to n columns, row by row, and keeps the k-th.
-# Dummies have every terminal on the column's dummy net.
+# Ties and dummies are on the column's well net, or on VSS, and go to the side
+# that has its strap.
 #
 # The input gates come into the region left of the pair, away from its drains,
-# and TRIP and OUTA stay in the regions beyond the pair and the bias units. A
-# strap that no wire reaches is a guard from its lane up the whole region, as
-# VSS between TRIP and the tail's gate line.
+# and TRIP and OUTA stay in the regions beyond the pair and the bias units.
+# VSS lies between TRIP and VBN, which sets the tail current.
 
 PLAN = [
     ("straps", "IBS VBN", {"outer": True}),
@@ -275,9 +275,9 @@ def draw_straps(regions, band):
     users, top_straps = {}, {}
     for region in regions:
         for net, joins in region.joins.items():
-            x = region.x[net]
             if not joins:
-                joins = [max(max(others, default=0.0) for others in region.joins.values())]
+                continue
+            x = region.x[net]
             low, high = min(joins), max(joins)
             if net in LANE_Y:
                 low = LANE_Y[net]
