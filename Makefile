@@ -24,7 +24,7 @@ build/.setup:
 # drawn blocks: GDS from each script, then the merged extraction that the
 # channel configurations simulate
 # ------------------------------------------------------------------------------
-DRAWN := core integrator oneshot
+DRAWN := core integrator comparator oneshot
 
 layout: $(DRAWN:%=build/layout/%.gds) build/layout/channel.gds
 
@@ -32,8 +32,9 @@ layout: $(DRAWN:%=build/layout/%.gds) build/layout/channel.gds
 build/layout/%.gds: layout/%.py layout/drawing.py
 	PYTHONDONTWRITEBYTECODE=1 $(PYTHON_EXE) layout/$*.py
 
-layout-plot: build/layout/core.gds
+layout-plot: build/layout/core.gds build/layout/channel.gds
 	PYTHONDONTWRITEBYTECODE=1 $(PYTHON_EXE) layout/plot_core.py
+	PYTHONDONTWRITEBYTECODE=1 $(PYTHON_EXE) layout/plot_channel.py
 
 extract: leaves build/extracted/channel_merged.spice
 
