@@ -123,6 +123,11 @@ def core_dc():
     print(f"dnl_lsb = {abs(pulserate.worst(steps)[1]):.4f}")
 
 
+def comparator_delay():
+    delays = [logged(f"delay_{ramp}_ns") for ramp in ("2p6n", "40n")]
+    print(f"delay_ns = {max(delays):.3f}")
+
+
 COSIM_WINDOW_CLKS = 16     # counter_cosim.sv
 COSIM_STROBE_DELAY = 2     # clk edges from a window's last to its valid
 BRIDGE_DELAY = 10e-9       # bridges and d_cosim together, with margin
@@ -169,7 +174,7 @@ def cosim():
 
 
 BENCHES = {"function": function, "long_run": long_run, "ripple": ripple, "startup": startup,
-           "supply_step": supply_step, "core_dc": core_dc, "cosim": cosim,
+           "supply_step": supply_step, "core_dc": core_dc, "cosim": cosim, "comparator_delay": comparator_delay,
            "noise": lambda: None, "power": lambda: None}
 
 
