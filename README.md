@@ -115,17 +115,21 @@ Two commands do all the set-up on a fresh clone:
 
 | command     | what it does |
 |-------------|--------------|
-| `make run`  | installs the Python packages, draws and extracts the core, then simulates the whole channel at typical and prints the rate at ratios 0.25, 1 and 4 |
-| `make test` | installs the Python packages, draws and extracts the core, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and runs the unit tests |
+| `make run`  | installs the Python packages, draws and extracts every block and the macro, then simulates the whole channel at typical and prints the rate at ratios 0.25, 1 and 4 |
+| `make test` | installs the Python packages, draws and extracts every block and the macro, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and runs the unit tests |
 
-`.ci/run` installs the system packages and calls `make test`. `make layout` builds
-`build/layout/core.gds` with the KLayout Python module (`$PYTHON_EXE`), and `make extract` runs
-`signoff extract` and merges the parallel fingers and units of Magic's netlist into m-instances
-(`build/extracted/core_merged.spice`, 445 devices as 89 instances), which the channel configurations
-simulate. Records too long for CI are `make mismatch-corners` and `make crossed-benches` (the trimmed
-grid, every loop's margin and the core alone at the 13 crossed corners). The design-review runs are
-`make review-r1`, `make review-r2` and `make review-r3`. `make review-budgets` runs the comparator's
-delay and power and the one-shot's logic delay on their block testbench at tt, ss_cold and ff_hot.
+`.ci/run` installs the system packages and calls `make test`, which runs the seven configurations side
+by side. `make layout` builds the GDS of the core, the integrator, the comparator, the one-shot and the
+channel macro with the KLayout Python module (`$PYTHON_EXE`), and `make extract` runs `signoff extract`
+on each and merges the parallel fingers and units of Magic's netlists into m-instances
+(`build/extracted/*_merged.spice`; the macro's 488 MOS devices become 117 instances), which the channel
+configurations simulate. Records too long for CI are `make mismatch-corners` and `make crossed-benches`
+(the trimmed grid, every loop's margin and the core alone at the 13 crossed corners). The design-review
+runs are `make review-r1`, `make review-r2`, `make review-r3` and `make review-loop` (the loop, mirror and
+leakage terms of the trimmed grid). `make review-budgets` runs the comparator's delay and power and the
+one-shot's logic delay on their schematic block testbench at tt, ss_cold and ff_hot, and `make
+pin-levels` gives the levels that the datasheet's pin table lists. `make layout-plot` draws
+`doc/core_layout.png` and `doc/channel_layout.png`.
 
 `make flow` takes the window counter through the kit's stock OpenROAD flow into `build/flow`, times the
 routed counter at the slow and fast corners with a 5% derate, runs the kit's KLayout DRC on its GDS and
@@ -149,13 +153,13 @@ The files are arranged as follows.
 
 | folder          | contents |
 |-----------------|----------|
-| `spice/`        | one subcircuit per block, and the `core` and `channel` levels |
+| `spice/`        | one subcircuit per block, the `core` and `channel` levels, and the channel with estimated wire loads |
 | `rtl/`          | the window counter |
-| `layout/`       | the core's layout script and its picture generator |
+| `layout/`       | one layout script per drawn block, the channel macro, their shared drawing helpers and the picture generators |
 | `flow/`         | the window counter's flow settings, constraints, timing script and picture generator |
 | `benches/`      | ngspice decks and command benches, one per sign-off figure |
 | `onaratiopulse/`| the pulse-rate estimator, the model and its records, the loop-gain probe and the code shared by the benches |
-| `signoff/`      | sign-off configurations (channel, drawn core, crossed corners), the locked limits and the pending list |
+| `signoff/`      | sign-off configurations (channel, crossed corners, each drawn block, the channel macro), the locked limits and the pending list |
 | `review/`       | design-review runs outside sign-off |
 | `tests/`        | unit tests, their cases and the planted faults |
 | `doc/`          | datasheet, design review and design failures |
