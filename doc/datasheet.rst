@@ -435,14 +435,48 @@ stands in for the RC spread between them.
 8. Layout
 ---------
 
-The core is drawn by ``layout/core.py`` from the kit's PCells as one
-common-centroid block of 516 x 215 um (110 840 um^2), clean in the kit's DRC
-deck and matched by LVS. The MIM capacitors sit along the bottom edge, the
-trim DAC's unit rows and their cascodes above them, the three photocurrent
-mirrors and the translinear quad along the top, and the bias devices at the
-right.
+The channel is one macro of 584 x 308 um (180 100 um^2), drawn by
+``layout/channel.py`` from the four blocks below, clean in the kit's DRC deck
+and matched by LVS against the channel without wire loads. The core lies
+along the bottom. The integrator stands over the core's CINT pin with the
+comparator under its VTH pin, so CINT and VTH run straight and short and
+cross no other net. The one-shot sits at the right, beyond the Metal4 trunks
+that carry VDD, VSS, VREF and IBS up from the core's lanes, and TRIP, RSTB
+and PULSE leave it upwards, away from CINT and VTH. IREF, VREF, VSS, VDD and
+TRIM4 to TRIM0 are pins on the right edge (Metal3), and PDA, PDB and PULSE on
+the top edge (Metal2).
 
-.. image:: core_layout.png
+.. image:: channel_layout.png
+
+The blocks are drawn from the kit's PCells by one script each, and each is
+clean in DRC and matched by LVS on its own. The table gives their sizes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 18 42
+
+   * - Block
+     - Size
+     - Area
+     - Matching
+   * - core
+     - 517.5 x 215.2 um
+     - 111 360 um^2
+     - translinear quad ABBA over BAAB, mirrors interdigitated, DAC units
+       centred on the array
+   * - integrator
+     - 105.2 x 42.5 um
+     - 4 473 um^2
+     - divider units side by side between dummies, the upper unit in the
+       middle
+   * - comparator
+     - 36.5 x 34.5 um
+     - 1 260 um^2
+     - input pair ABBA with dummies, load pair and bias units with dummies
+   * - one-shot
+     - 55.2 x 35.2 um
+     - 1 943 um^2
+     - none needed
 
 The routed window counter is shown below (192.5 x 192.5 um, Metal1 to Metal5
 and the supply rings).

@@ -11,14 +11,14 @@ Design review
 The plan was reviewed before design work by reviewers who worked failing cases
 by hand against the specification. Later reviews added the cases below R9:
 S, D and V from the first cut, F from the review of the first cut, L from the
-review of the plan for layout, model and logic. The table gives each finding's
+review of the plan for layout, model and logic, P and Q from the review of the
+landed channel and of the plan for drawing it. The table gives each finding's
 failing case, its severity, the fix or the reason for none, the test or run
 that covers it and its result. Unless a row says otherwise, results come from
-one ``make test`` run on a clean clone (the sign-off runs of
-``signoff/onaratiopulse.toml``, ``signoff/core.toml`` and
-``signoff/crossed.toml``), with the core simulated from its drawn layout,
-extracted with capacitance only, and the integrator, comparator and one-shot
-from their schematics.
+one ``make test`` run on a clean clone (the sign-off runs of every
+configuration in ``signoff/``), with every block simulated from its drawn
+layout, extracted with capacitance only. Rows P1 to P4 and Q2 to Q5 come from
+the review of the landed channel and of the plan for the drawn channel.
 
 .. list-table::
    :header-rows: 1
