@@ -20,12 +20,12 @@ DEVICES = """
             XMPB1   pmos   1       4      5    1      VBN    IBS    VDD    d     L
             XMNB0   nmos   0.5     4      1    1      VBN    VBN    VSS    s     R
             XMNT    nmos   0.5     4      19   1      TAIL   VBN    VSS    s     R
-            XMNS    nmos   0.5     4      10   1      TRIP   VBN    VSS    s     R
+            XMNS    nmos   0.5     4      10   1      TRIP   VBN    VSS    d     R
             XM1     nmos   4       2      1    2      OUTA   INP    TAIL   s     L
             XM2     nmos   4       2      1    2      DIOA   INN    TAIL   s     L
             XM3     pmos   0.3     0.48   1    1      DIOA   DIOA   VDD    d     L
             XM4     pmos   0.3     0.48   1    1      OUTA   DIOA   VDD    d     L
-            XMP5    pmos   0.375   0.48   1    1      TRIP   OUTA   VDD    d     L
+            XMP5    pmos   0.375   0.48   1    1      TRIP   OUTA   VDD    s     L
 """
 
 # ==============================================================================
@@ -38,34 +38,40 @@ DEVICES = """
 #   plain A        A's fingers in a row, no dummies
 # share (k, n) deals a spread out to n columns, row by row, and keeps the k-th.
 # Ties and dummies are on the column's well net, or on VSS, and go to the side
-# that has its strap.
+# that has its strap. A finger right above a tie whose left terminal is the
+# tie's net drops straight onto the tie. centre lifts a column until its middle
+# is level with the named device's fingers, and pitch widens a region's straps.
 #
-# The input gates come into the region left of the pair, away from its drains,
-# and TRIP and OUTA stay in the regions beyond the pair and the bias units.
-# VSS lies between TRIP and VBN, which sets the tail current.
+# The input gates come into the region left of the pair, away from its drains.
+# XM1 takes the pair's inner fingers and XM4 the load's lower one, so OUTA only
+# spans the middle of the pair and the short load column beside it. XMP5 sits
+# at the load column's foot with its source on the well tie, and the sink units
+# have a column of their own to its right, so TRIP joins their drains and
+# XMP5's drain on one strap. The wide pitches keep OUTA and TRIP clear of the
+# straps beside them.
 
 PLAN = [
     ("straps", "IBS VBN", {"outer": True}),
     ("column", "spread XMPB0 XMPB1", {"well": "VDD"}),
     ("straps", "VDD VSS", {}),
-    ("column", "spread XMNB0 XMNT XMNS", {"share": (0, 2)}),
-    ("straps", "TRIP VSS VBN TAIL", {}),
-    ("column", "spread XMNB0 XMNT XMNS", {"share": (1, 2), "mirror": True}),
+    ("column", "spread XMNB0 XMNT", {"share": (0, 2)}),
+    ("straps", "VSS VBN TAIL", {}),
+    ("column", "spread XMNB0 XMNT", {"share": (1, 2), "mirror": True}),
     ("straps", "VSS INN INP TAIL", {}),
-    ("column", "centroid XM1 XM2", {}),
-    ("straps", "DIOA OUTA TRIP", {}),
-    ("column", "plain XMP5 ; centroid XM3 XM4", {"well": "VDD"}),
-    ("straps", "VDD", {"outer": True}),
+    ("column", "centroid XM2 XM1", {}),
+    ("straps", "OUTA DIOA", {"pitch": 1.2}),
+    ("column", "plain XMP5 ; centroid XM4 XM3", {"well": "VDD", "centre": "XM1"}),
+    ("straps", "VDD TRIP", {"pitch": 1.2}),
+    ("column", "spread XMNS", {}),
+    ("straps", "VBN VSS", {"outer": True}),
 ]
 
 # Metal3 lanes under the columns, bottom to top. Straps drop onto them, and a
-# lane runs between its straps, or on to the right edge for a pin. TRIP runs
-# between the supply rails, away from the bias and tail lanes.
+# lane runs between its straps, or on to the right edge for a pin.
 
 #           net    width  pin
 LANES = """
             VSS    1.0    right
-            TRIP   0.3    right
             VDD    1.0    right
             VBN    0.3    -
             TAIL   0.3    -
@@ -76,6 +82,10 @@ TOP_PINS = {"INN": "left", "INP": "right"}
 
 # Port that leaves through the bottom edge on its own strap
 BOTTOM_PIN = "IBS"
+
+# Port that leaves through the right edge on Metal3, between the lanes and the
+# columns' feet, so that its strap stops short of the lanes
+RIGHT_PIN = "TRIP"
 
 # ==============================================================================
 # Drawing rules
@@ -151,11 +161,11 @@ def column_tokens(rows, options, devices):
 class Region:
     """Metal2 straps, one a net, between two columns."""
 
-    def __init__(self, nets, x, outer_left=False, outer_right=False):
+    def __init__(self, nets, x, outer_left=False, outer_right=False, pitch=PITCH):
         self.nets = nets
         start = WIRE / 2 if outer_left else MARGIN
-        self.x = {net: x + start + i * PITCH for i, net in enumerate(nets)}
-        self.width = start + (len(nets) - 1) * PITCH + (WIRE / 2 if outer_right else MARGIN)
+        self.x = {net: x + start + i * pitch for i, net in enumerate(nets)}
+        self.width = start + (len(nets) - 1) * pitch + (WIRE / 2 if outer_right else MARGIN)
         self.joins = {net: [] for net in nets}
 
     def join(self, net, y):
@@ -195,19 +205,46 @@ def column_width(tokens, devices):
     return max(devices[token.lstrip("~")]["l"] + 0.74 for token in tokens if token != "tap")
 
 
-def draw_column(tokens, options, x, width, devices, y0, left, right):
+def row_bottoms(tokens, devices):
+    """Each row's bottom above the column's foot."""
+    bottoms, y = [], 0.0
+    for token in tokens:
+        bottoms.append(y)
+        y += row_height(token, devices) + ROW_GAP
+    return bottoms
+
+
+def column_lift(tokens, options, devices, columns):
+    """Height that puts the column's middle level with the middle of the
+    fingers of the device named by centre, drawn in another column."""
+    name = options.get("centre")
+    if not name:
+        return 0.0
+    for other in columns:
+        if name in other:
+            middles = [bottom + row_height(token, devices) / 2
+                       for token, bottom in zip(other, row_bottoms(other, devices)) if token == name]
+            break
+    else:
+        raise KeyError(f"no column holds {name}")
+    bottoms = row_bottoms(tokens, devices)
+    height = bottoms[-1] + row_height(tokens[-1], devices)
+    return max(0.0, snap(sum(middles) / len(middles) - height / 2))
+
+
+def draw_column(tokens, options, x, width, y0, devices, left, right):
     """Rows from y0 up. Returns the column's top."""
     well = options.get("well")
     tie = well or "VSS"
     mirror = options.get("mirror", False)
-    sides = {"left": (left, to_left), "right": (right, to_right)}
-    y, length = y0, 0.0
+    on_left = tie in left.x
+    y, length, tap = y0, 0.0, None
     for token in tokens:
 
-        # substrate or well tie, wired to the side that has its strap
+        # substrate or well tie
         if token == "tap":
-            on_left = tie in left.x
             at = x if on_left else x + width - 1.0
+            tap = (at + 0.5, y + 0.5)
             place("ntap1" if well else "ptap1", at, y, w="1u", l="1u")
             (to_left if on_left else to_right)(left if on_left else right, tie, at + 0.5, y + 0.5)
             y += 1.0 + ROW_GAP
@@ -219,12 +256,14 @@ def draw_column(tokens, options, x, width, devices, y0, left, right):
         length = max(length, finger.length)
         middle = snap(finger.middle)
         y = finger.top + ROW_GAP
+        below, tap = tap, None
 
         # dummy, every terminal on the tie's net
         if token[0] == "~":
-            region, wire = sides["left" if tie in left.x else "right"]
-            strip = finger.left if region is left else finger.right
-            wire(region, tie, strip, middle)
+            if on_left:
+                to_left(left, tie, finger.left, middle)
+            else:
+                to_right(right, tie, finger.right, middle)
             line = finger.gate_contact("L", reach=(finger.left, finger.right))
             vertical("Metal1", finger.left, finger.top, line, 0.16)
             vertical("Metal1", finger.right, finger.top, line, 0.16)
@@ -236,7 +275,12 @@ def draw_column(tokens, options, x, width, devices, y0, left, right):
         if mirror:
             near, far = far, near
             gate_side = "R" if gate_side == "L" else "L"
-        to_left(left, device[near], finger.left, middle)
+        if device[near] == tie and below:
+            # straight down onto the tie below, no strap on the left
+            vertical("Metal1", finger.left, below[1], finger.y + 0.1, 0.16)
+            box("Metal1", finger.left - 0.08, below[1] - 0.47, below[0], below[1] + 0.47)
+        else:
+            to_left(left, device[near], finger.left, middle)
         to_right(right, device[far], finger.right, middle)
         line = finger.top + 0.42
         gate = device["g"]
@@ -269,8 +313,8 @@ def set_lanes():
     return y - LANE_GAP
 
 
-def draw_straps(regions, band):
-    """Every strap from its lane, the bottom edge or the top pins' wire to its
+def draw_straps(regions, band, foot, right):
+    """Every strap from its lane, its pin's wire or the bottom edge to its
     highest join. Returns the x of each top pin's strap."""
     users, top_straps = {}, {}
     for region in regions:
@@ -288,6 +332,11 @@ def draw_straps(regions, band):
                 via(x, low, 2, 3)
                 box("Metal3", x - WIRE / 2, 0.0, x + WIRE / 2, 2 * WIRE)
                 canvas.label(net, x, WIRE / 2, "Metal3")
+            elif net == RIGHT_PIN:
+                low = snap(foot - FOOT_GAP / 2)
+                via(x, low, 2, 3)
+                horizontal("Metal3", x - WIRE / 2, right, low)
+                canvas.label(net, right - WIRE / 2, low, "Metal3")
             if net in TOP_PINS:
                 high = band
                 via(x, high, 2, 3)
@@ -299,7 +348,7 @@ def draw_straps(regions, band):
 def draw_lanes(users, right):
     for net, xs in users.items():
         start = min(xs) - WIRE
-        end = right if net in LANE_PIN else max(xs) + WIRE
+        end = right if net in LANE_PIN else min(max(xs) + WIRE, right)
         horizontal("Metal3", start, end, LANE_Y[net], LANE_WIDTH[net])
         if net in LANE_PIN:
             canvas.label(net, right - 0.3, LANE_Y[net], "Metal3")
@@ -324,15 +373,18 @@ def main():
     foot = set_lanes() + FOOT_GAP
 
     # regions and columns, left to right
+    columns = [column_tokens(rows, options, devices) for kind, rows, options in PLAN if kind == "column"]
     items, x = [], 0.0
     for index, (kind, rows, options) in enumerate(PLAN):
         if kind == "straps":
             outer = options.get("outer", False)
-            item = Region(rows.split(), x, outer and index == 0, outer and index == len(PLAN) - 1)
+            item = Region(rows.split(), x, outer and index == 0, outer and index == len(PLAN) - 1,
+                          options.get("pitch", PITCH))
             x += item.width
         else:
             tokens = column_tokens(rows, options, devices)
-            item = (tokens, options, x, column_width(tokens, devices))
+            lift = column_lift(tokens, options, devices, columns)
+            item = (tokens, options, x, column_width(tokens, devices), foot + lift)
             x += item[3]
         items.append(item)
     right = x
@@ -340,11 +392,11 @@ def main():
     # columns, then the straps that their wires reached
     for index, item in enumerate(items):
         if not isinstance(item, Region):
-            draw_column(*item, devices=devices, y0=foot, left=items[index - 1], right=items[index + 1])
+            draw_column(*item, devices=devices, left=items[index - 1], right=items[index + 1])
     regions = [item for item in items if isinstance(item, Region)]
 
     band = canvas.bounds().top + BAND_GAP + WIRE / 2
-    users, top_straps = draw_straps(regions, band)
+    users, top_straps = draw_straps(regions, band, foot, right)
     draw_lanes(users, right)
     draw_top_pins(top_straps, band, right)
     canvas.write()
