@@ -435,7 +435,7 @@ stands in for the RC spread between them.
 8. Layout
 ---------
 
-The channel is one macro of 584 x 308 um (180 100 um^2), drawn by
+The channel is one macro of 584 x 300 um (175 370 um^2), drawn by
 ``layout/channel.py`` from the four blocks below, clean in the kit's DRC deck
 and matched by LVS against the channel without wire loads. The core lies
 along the bottom. The integrator stands over the core's CINT pin with the
@@ -470,8 +470,8 @@ clean in DRC and matched by LVS on its own. The table gives their sizes.
      - divider units side by side between dummies, the upper unit in the
        middle
    * - comparator
-     - 36.5 x 34.5 um
-     - 1 260 um^2
+     - 44.8 x 26.4 um
+     - 1 185 um^2
      - input pair ABBA with dummies, load pair and bias units with dummies
    * - one-shot
      - 55.2 x 35.2 um
