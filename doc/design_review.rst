@@ -327,15 +327,24 @@ the review of the landed channel and of the plan for the drawn channel.
        Iref, code 12 still nominal, 135 units.
      - ``make mismatch-corners`` (30 seeded samples at ss_cold and ff_hot,
        schematic); rows trim_range and trim_residual
-     - RESULT_P2
+     - ss_cold 30 of 30 in range, residual 0.80% worst, 19.2% above ideal
+       at code 31 against a 4.72% spread (4.06 sigma, 4.04 with a 0.5%
+       copy spread); ff_hot 30 of 30, residual 0.88%, 12.7% below ideal at
+       code 0 against 2.46% (5.2 sigma, 5.05). The ss_cold spread was
+       3.77% before the cascodes and the new DAC.
    * - P3
      - Comparator delay 45.8 ns at 40 nA and ss_cold against its 40 ns
        budget.
      - medium
-     - RESULT_P3_FIX
+     - The layout's wiring doubled the delay (36.7 ns to 69.3 ns at tt):
+       19.2 fF on TRIP and 3.9 fF on OUTA. The pull-down units now form a
+       column of their own beside XMP5, with short TRIP and OUTA straps
+       (4.0 and 1.9 fF). The circuit is unchanged.
      - row comparator_delay of ``signoff/comparator.toml`` on the drawn
        comparator at every corner
-     - RESULT_P3
+     - 44.6 ns tt, 51.5 ns ss_cold, 42.2 ns ff_hot at 40 nA on the
+       extraction: still missed after four recorded attempts, listed in
+       ``signoff/pending``
    * - P4
      - CI took 22 minutes, its tail two 5-minute start-up transients with
        most cores idle.
