@@ -5,8 +5,8 @@
 """python3 doc/characteristics.py SIGNOFF_BUILD OUTPUT_RST
 
 SIGNOFF_BUILD is the build/signoff folder of one `make test` run. The table
-holds every row of the channel and core configurations with its least, typical
-and greatest value over the corners at which it was measured.
+holds every row of the channel, core, block and macro configurations with its
+least, typical and greatest value over the corners at which it was measured.
 """
 
 import csv
@@ -15,25 +15,31 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIGURATIONS = ("onaratiopulse", "core")
+CONFIGURATIONS = ("onaratiopulse", "core", "integrator", "comparator", "oneshot", "channel")
 
 # where each bench's figure comes from
 SOURCES = {
-    "function": "extracted core",
-    "channel": "extracted core",
+    "function": "extracted blocks",
+    "channel": "extracted blocks",
     "mismatch": "schematic",
-    "ripple": "extracted core",
-    "supply_step": "extracted core",
-    "temperature": "extracted core",
-    "noise": "extracted core, .noise estimate",
-    "power": "extracted core",
+    "ripple": "extracted blocks",
+    "supply_step": "extracted blocks",
+    "temperature": "extracted blocks",
+    "noise": "extracted blocks, .noise estimate",
+    "power": "extracted blocks",
     "stability": "schematic",
-    "startup": "extracted core",
-    "model": "model against extracted core",
+    "startup": "extracted blocks",
+    "model": "model against extracted blocks",
     "counter": "RTL, Icarus",
     "flow": "routed counter, OpenSTA",
     "core_dc": "extracted core alone",
+    "integrator_divider": "extracted integrator",
+    "comparator_delay": "extracted comparator",
+    "oneshot_width": "extracted one-shot",
 }
+
+# a configuration whose benches all run on one extraction
+CONFIGURATION_SOURCES = {"channel": "extracted macro"}
 
 
 class TableError(ValueError):
@@ -91,7 +97,7 @@ def table(build):
             bench = row["figure"].split(".")[0]
             typical = by_corner.get("tt")
             samples = [value for where, value in by_corner.items() if where.startswith("tt sample")]
-            source = SOURCES.get(bench, "extracted core")
+            source = CONFIGURATION_SOURCES.get(configuration) or SOURCES.get(bench, "extracted blocks")
             if samples:
                 typical = sum(samples) / len(samples)
                 source += f", {len(samples)} samples, typical is their mean"

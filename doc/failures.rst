@@ -495,3 +495,55 @@ Fix
    The loop's subcircuit carries a nodeset of 0.7 V on D3 and D4, which only
    starts the search. The same sample then converged, and the start-up bench
    from a supply ramp settles in 1.11 ms at ss_cold as before.
+
+30. Drawn comparator twice as slow as its schematic
+---------------------------------------------------
+
+Failure
+   On its first layout the comparator took 69.3 ns at tt and 78.5 ns at
+   ss_cold from the VTH crossing to TRIP on a 40 nA ramp, against 36.7 ns
+   on the schematic.
+
+Cause
+   The ten pull-down units were spread through both bias columns for
+   matching, so TRIP ran as a lane under the whole block: 19.2 fF of wiring,
+   with 3.9 fF on OUTA. Without the TRIP capacitors alone the extraction gave
+   44.5 ns, and without those on OUTA 56.4 ns.
+
+Fix
+   The pull-down units form a column of their own beside XMP5, and TRIP and
+   OUTA are short straps (4.0 and 1.9 fF): 44.6 ns at tt, 51.5 ns at
+   ss_cold. The 40 ns budget is still missed and listed.
+
+31. Open TRIP in the first macro
+--------------------------------
+
+Failure
+   The first channel macro failed LVS with TRIP split into a comparator part
+   and a one-shot part.
+
+Cause
+   Wires were aimed at the centre of each pin's merged metal, and the
+   one-shot's TRIP metal is an L whose bounding box centre lies off the metal.
+
+Fix
+   Wires are aimed at the point that each pin's label marks, which lies on
+   its metal by construction.
+
+32. Merged netlist read back by its own extraction
+--------------------------------------------------
+
+Failure
+   ``make`` could not build a block's merged netlist on a fresh clone or
+   after a schematic change: signoff extract stopped with 'not an extraction
+   of this cell'.
+
+Cause
+   With an ``extracted`` key in the block's configuration, signoff extract
+   checks that netlist first instead of reading Magic's.
+
+Fix
+   The block configurations carry no ``extracted`` key and simulate Magic's
+   netlist of their small blocks; the channel configurations name the merged
+   netlists. The macro's configuration takes the path from a variable that
+   its make rule empties (``-D extracted=``).
