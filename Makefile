@@ -90,9 +90,11 @@ test: setup extract
 	$(PYTHON) -m pytest -q tests || status=1; \
 	exit $$status
 
+# The runs leave make's job server behind: the flow bench calls the stock
+# OpenROAD flow's own make, whose steps must run in order.
 $(CONFIGS:%=signoff-%): signoff-%:
 	@echo "==== signoff run signoff/$*.toml"
-	@$(SIGNOFF) run -j $(or $(CORES_$*),2) signoff/$*.toml
+	@env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(SIGNOFF) run -j $(or $(CORES_$*),2) signoff/$*.toml
 
 pending:
 	@echo "==== open items (signoff/pending)"

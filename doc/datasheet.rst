@@ -439,8 +439,8 @@ The channel is one macro of 584 x 300 um (175 370 um^2), drawn by
 ``layout/channel.py`` from the four blocks below, clean in the kit's DRC deck
 and matched by LVS against the channel without wire loads. The core lies
 along the bottom. The integrator stands over the core's CINT pin with the
-comparator under its VTH pin, so CINT and VTH run straight and short and
-cross no other net. The one-shot sits at the right, beyond the Metal4 trunks
+comparator, mirrored, under its VTH pin, so CINT and VTH run straight and
+short and cross no other net. TRIP leaves the comparator on Metal5. The one-shot sits at the right, beyond the Metal4 trunks
 that carry VDD, VSS, VREF and IBS up from the core's lanes, and TRIP, RSTB
 and PULSE leave it upwards, away from CINT and VTH. IREF, VREF, VSS, VDD and
 TRIM4 to TRIM0 are pins on the right edge (Metal3), and PDA, PDB and PULSE on
@@ -470,8 +470,8 @@ clean in DRC and matched by LVS on its own. The table gives their sizes.
      - divider units side by side between dummies, the upper unit in the
        middle
    * - comparator
-     - 44.8 x 26.4 um
-     - 1 185 um^2
+     - 23.7 x 33.6 um
+     - 796 um^2
      - input pair ABBA with dummies, load pair and bias units with dummies
    * - one-shot
      - 55.2 x 35.2 um

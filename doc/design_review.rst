@@ -336,15 +336,14 @@ the review of the landed channel and of the plan for the drawn channel.
      - Comparator delay 45.8 ns at 40 nA and ss_cold against its 40 ns
        budget.
      - medium
-     - The layout's wiring doubled the delay (36.7 ns to 69.3 ns at tt):
-       19.2 fF on TRIP and 3.9 fF on OUTA. The pull-down units now form a
-       column of their own beside XMP5, with short TRIP and OUTA straps
-       (4.0 and 1.9 fF). The circuit is unchanged.
-     - row comparator_delay of ``signoff/comparator.toml`` on the drawn
-       comparator at every corner
-     - 44.6 ns tt, 51.5 ns ss_cold, 42.2 ns ff_hot at 40 nA on the
-       extraction: still missed after four recorded attempts, listed in
-       ``signoff/pending``
+     - The comparator was resized and redrawn together: 0.3u/8u bias, tail
+       and sink units at 100 nA, a short mirror load and pull-up to cut the
+       capacitance on OUTA, and one short TRIP strap (design failure 30).
+       The power stays at 1.72 uW at ff_hot.
+     - rows comparator_delay and comparator_trip_order of
+       ``signoff/comparator.toml`` on the drawn comparator at every corner;
+       ``make review-budgets`` (schematic)
+     - RESULT_P3
    * - P4
      - CI took 22 minutes, its tail two 5-minute start-up transients with
        most cores idle.

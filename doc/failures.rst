@@ -496,24 +496,32 @@ Fix
    starts the search. The same sample then converged, and the start-up bench
    from a supply ramp settles in 1.11 ms at ss_cold as before.
 
-30. Drawn comparator twice as slow as its schematic
----------------------------------------------------
+30. Comparator delay over budget once drawn
+------------------------------------------
 
 Failure
-   On its first layout the comparator took 69.3 ns at tt and 78.5 ns at
-   ss_cold from the VTH crossing to TRIP on a 40 nA ramp, against 36.7 ns
-   on the schematic.
+   The comparator took 45.8 ns on a 40 nA ramp at ss_cold on its schematic,
+   and 69.3 ns at tt once drawn with those sizes, against a 40 ns budget.
 
 Cause
-   The ten pull-down units were spread through both bias columns for
-   matching, so TRIP ran as a lane under the whole block: 19.2 fF of wiring,
-   with 3.9 fF on OUTA. Without the TRIP capacitors alone the extraction gave
-   44.5 ns, and without those on OUTA 56.4 ns.
+   OUTA does not slew. The OTA stays linear through the crossing, so OUTA
+   follows the input at the OTA's gain of about 26, about 0.6 mV/ns at 40 nA,
+   and TRIP then rises on XMP5's small excess over the sink, which grows
+   e-fold in about 50 ns. Every femtofarad on OUTA cost 1.3 to 2.3 ns and
+   every one on TRIP 0.8 to 1.3 ns. The old sizes met the schematic figure
+   only by tripping 50 to 81 ns before the crossing on a 2.5 nA ramp, and
+   the first layout put 19.2 fF on TRIP by spreading the sink units through
+   the bias columns.
 
 Fix
-   The pull-down units form a column of their own beside XMP5, and TRIP and
-   OUTA are short straps (4.0 and 1.9 fF): 44.6 ns at tt, 51.5 ns at
-   ss_cold. The 40 ns budget is still missed and listed.
+   Bias, tail and sink units of 0.3u/8u at 100 nA, so that the sink and tail
+   ratios hold at every corner; a short mirror load and XMP5 (0.175 um) to
+   cut the capacitance on OUTA; XMP5 wider than XM4 so that the narrow-width
+   shift of the corners cancels the remaining spread; the sink in a column
+   of its own with one short TRIP strap. The drawn comparator takes 33.7 ns
+   at tt and 36.7 ns at ff_hot on 40 nA, and TRIP now rises 5.6 to 29.7 ns
+   after the crossing on 2.6 nA (comparator.toml, extracted). A separate
+   row keeps that slow-ramp delay from going negative.
 
 31. Open TRIP in the first macro
 --------------------------------

@@ -58,45 +58,74 @@ class Block:
         for spec in TEXT_LAYERS:
             self.cell.shapes(canvas.layout.layer(*spec)).clear()
         self.size = top.dbbox()
-        self.x = self.y = 0.0
+        self.trans = pya.DTrans()
 
-    def place(self, x, y):
-        self.x, self.y = snap(x), snap(y)
-        canvas.top.insert(pya.DCellInstArray(self.cell.cell_index(), pya.DTrans(self.x, self.y)))
+    def place(self, x, y, flipped=False):
+        """Origin at (x, y), mirrored about the x axis when flipped."""
+        self.trans = pya.DTrans(0, flipped, snap(x), snap(y))
+        canvas.top.insert(pya.DCellInstArray(self.cell.cell_index(), self.trans))
+
+    def region(self, layer):
+        """One metal of the block, in its own database units."""
+        source = self.cell.layout()
+        return pya.Region(self.cell.begin_shapes_rec(source.layer(*LAYER[layer])))
+
+    def window(self, x, y, half):
+        """A square round a point of the macro, in the block's own units."""
+        box_ = self.trans.inverted() * pya.DBox(x - half, y - half, x + half, y + half)
+        return pya.Region(box_.to_itype(self.cell.layout().dbu))
 
     def metal(self, layer):
         """Merged shapes of one metal in the macro's coordinates."""
-        source = self.cell.layout()
-        shapes = pya.Region(self.cell.begin_shapes_rec(source.layer(*LAYER[layer]))).merged()
-        return [pya.DBox(box_.left / 1000 + self.x, box_.bottom / 1000 + self.y,
-                         box_.right / 1000 + self.x, box_.top / 1000 + self.y)
-                for box_ in (polygon.bbox() for polygon in shapes.each())]
+        dbu = self.cell.layout().dbu
+        return [self.trans * polygon.bbox().to_dtype(dbu) for polygon in self.region(layer).merged().each()]
 
     def pin(self, net):
         """Layer and box of a pin in the macro's coordinates."""
         layer, shape, _ = self.pins[net]
-        return layer, shape.moved(self.x, self.y)
+        return layer, self.trans * shape
 
     def anchor(self, net):
         """The point that a pin's label marks, which lies on its metal."""
         _, _, (x, y) = self.pins[net]
-        return snap(x + self.x), snap(y + self.y)
+        point = self.trans * pya.DPoint(x, y)
+        return snap(point.x), snap(point.y)
+
+    def clear_along(self, net, layers):
+        """The point of a pin's metal nearest its label that leaves room for a
+        via stack from above: its own metal under a pad, the given metals
+        clear round it."""
+        layer, shape = self.pin(net)
+        x, y = self.anchor(net)
+        upright = shape.height() >= shape.width()
+        steps = int(max(shape.height(), shape.width()) / 0.1)
+        for step in sorted(range(-steps, steps + 1), key=abs):
+            point = (x, snap(y + 0.1 * step)) if upright else (snap(x + 0.1 * step), y)
+            covered = (self.window(*point, WIRE / 2) - self.region(layer)).is_empty()
+            clear = all(self.region(other).interacting(self.window(*point, 0.7)).is_empty() for other in layers)
+            if covered and clear:
+                return point
+        raise ValueError(f"{self.cell.name}: no point of {net} has {', '.join(layers)} clear above it")
+
+    @property
+    def bounds(self):
+        return self.trans * self.size
 
     @property
     def left(self):
-        return self.x + self.size.left
+        return self.bounds.left
 
     @property
     def right(self):
-        return self.x + self.size.right
+        return self.bounds.right
 
     @property
     def bottom(self):
-        return self.y + self.size.bottom
+        return self.bounds.bottom
 
     @property
     def top(self):
-        return self.y + self.size.top
+        return self.bounds.top
 
 
 # ==============================================================================
@@ -146,12 +175,6 @@ def draw_right_edge(core, trunk_x, edge, top):
 # ==============================================================================
 # Upper row: integrator, comparator, one-shot
 # ==============================================================================
-def stack_to(net_layer, x, y, upper):
-    """Vias from a pin's metal up to Metal<upper>."""
-    lower = level(net_layer)
-    if lower < upper:
-        via(x, y, lower, upper)
-
 
 def draw_integrator_supplies(integrator, trunk_x):
     """The integrator's VSS and VREF lanes run on past its right edge, onto
@@ -222,69 +245,59 @@ def draw_top_pins(core, oneshot, edge):
 # ==============================================================================
 # Comparator
 # ==============================================================================
-# INN and INP sit on the comparator's top edge, TRIP on its right edge, and
-# IBS, VDD and VSS on its bottom or right edge, all on Metal3.
+# The comparator is mirrored, so that INN and INP leave through its top edge
+# on Metal2, towards CINT and VTH. TRIP, IBS, VDD and VSS are reached from
+# above by via stacks at points clear of its own wiring, on Metal4 and Metal5,
+# which the block leaves free.
 
 def place_comparator(comparator, core, integrator):
     """Under the integrator, INP straight below the integrator's VTH pin."""
     _, _, (inp, _) = comparator.pins["INP"]
-    comparator.place(integrator.anchor("VTH")[0] - inp, core.top + CHANNEL - comparator.size.bottom)
-
-
-def edge_of(block, shape):
-    """Which edge of its block a pin touches."""
-    for name, distance in (("top", block.top - shape.top), ("bottom", shape.bottom - block.bottom),
-                           ("right", block.right - shape.right), ("left", shape.left - block.left)):
-        if distance < 0.05:
-            return name
-    raise ValueError(f"a pin of {block.cell.name} does not reach its edge")
+    comparator.place(integrator.anchor("VTH")[0] - inp, core.top + CHANNEL + comparator.size.top, flipped=True)
 
 
 def draw_comparator(comparator, core, integrator, oneshot, trunk_x):
-    # VTH straight down into INP
+    # VTH straight down onto INP
     _, vth = integrator.pin("VTH")
-    _, inp = comparator.pin("INP")
-    x = integrator.anchor("VTH")[0]
-    path("Metal3", [(x, vth.bottom + 1.0), (x, inp.top - 0.5)])
+    x, y = comparator.anchor("INP")
+    path("Metal3", [(x, vth.bottom + 1.0), (x, y)])
+    via(x, y, 2, 3)
 
     # CINT from its riser across to INN, above the comparator
-    _, cint = core.pin("CINT")
-    _, inn = comparator.pin("INN")
     riser = core.anchor("CINT")[0]
-    x = comparator.anchor("INN")[0]
-    y = snap(comparator.top + 1.5)
-    path("Metal3", [(riser, y), (x, y), (x, inn.top - 0.5)])
+    x, y = comparator.anchor("INN")
+    over = snap(comparator.top + 1.5)
+    path("Metal3", [(riser, over), (x, over), (x, y)])
+    via(x, y, 2, 3)
 
-    # TRIP out of the right edge, up beside the one-shot and onto its pin
-    _, trip = comparator.pin("TRIP")
+    # TRIP on Metal5 over the comparator and the trunks, up beside the
+    # one-shot and onto its pin
+    x, y = comparator.clear_along("TRIP", ("Metal3",))
+    via(x, y, 2, 5)
     _, into = oneshot.pin("TRIP")
     side = oneshot.left - 1.5
-    over = snap(into.top + 1.5)
-    x = oneshot.anchor("TRIP")[0]
-    y = comparator.anchor("TRIP")[1]
-    path("Metal3", [(trip.right - 0.5, y), (side, y)])
-    via(side, y, 2, 3)
-    path("Metal2", [(side, y), (side, over)])
-    via(side, over, 2, 3)
-    path("Metal3", [(side, over), (x, over)])
-    via(x, over, 2, 3)
-    path("Metal2", [(x, over), (x, into.top - 0.5)])
+    above = snap(into.top + 1.5)
+    end = oneshot.anchor("TRIP")[0]
+    path("Metal5", [(x, y), (side, y)], 0.6)
+    via(side, y, 2, 5)
+    path("Metal2", [(side, y), (side, above)])
+    via(side, above, 2, 3)
+    path("Metal3", [(side, above), (end, above)])
+    via(end, above, 2, 3)
+    path("Metal2", [(end, above), (end, into.top - 0.5)])
 
-    # bias and supplies onto their trunks; the rightmost bottom pin takes the
-    # highest track, so that no drop crosses another net's track
-    pins = {net: comparator.pin(net)[1] for net in ("IBS", "VDD", "VSS")}
-    bottom = sorted((net for net in pins if edge_of(comparator, pins[net]) == "bottom"),
-                    key=lambda net: -comparator.anchor(net)[0])
-    for index, net in enumerate(bottom):
-        x = comparator.anchor(net)[0]
-        y = snap(comparator.bottom - 1.0 - index * 1.0)
-        path("Metal3", [(x, pins[net].bottom + 0.5), (x, y), (trunk_x[net], y)])
-        via(trunk_x[net], y, 3, 4)
-    for net in pins:
-        if net not in bottom:
-            y = comparator.anchor(net)[1]
-            path("Metal3", [(pins[net].right - 0.5, y), (trunk_x[net], y)])
-            via(trunk_x[net], y, 3, 4)
+    # bias and supplies: Metal4 down out of the block, then Metal3 tracks
+    # under it to their trunks
+    clear = {"IBS": ("Metal3",), "VDD": (), "VSS": ("Metal2", "Metal3")}
+    for index, net in enumerate(("IBS", "VDD", "VSS")):
+        layer, _ = comparator.pin(net)
+        x, y = comparator.clear_along(net, clear[net])
+        track = snap(comparator.bottom - 1.0 - index * 1.0)
+        via(x, y, level(layer), 4)
+        path("Metal4", [(x, y), (x, track)])
+        via(x, track, 3, 4)
+        path("Metal3", [(x, track), (trunk_x[net], track)])
+        via(trunk_x[net], track, 3, 4)
 
 
 # ==============================================================================

@@ -4,402 +4,357 @@
 # ------------------------------------------------------------------------------
 import functools
 
-from drawing import WIRE, Canvas, Finger, snap
+from drawing import GATE_LINE, WIRE, Canvas, Finger, microns, snap
 
 # ==============================================================================
 # Devices
 # ==============================================================================
-# Sizes in um as in the schematic, w per unit and m units. A unit is drawn as
-# split fingers of w / split, which LVS merges back. left is the terminal wired
-# to the strap region on a column's left, the other goes right, and gate is the
-# side its bar runs to. A mirrored column swaps both sides.
+# Sizes in um as in the schematic. Every unit and finger is its own PCell.
 
-#           name    model  w       l      m    split  d      g      s      left  gate
-DEVICES = """
-            XMPB0   pmos   1       4      1    1      IBS    IBS    VDD    d     L
-            XMPB1   pmos   1       4      5    1      VBN    IBS    VDD    d     L
-            XMNB0   nmos   0.5     4      1    1      VBN    VBN    VSS    s     R
-            XMNT    nmos   0.5     4      19   1      TAIL   VBN    VSS    s     R
-            XMNS    nmos   0.5     4      10   1      TRIP   VBN    VSS    d     R
-            XM1     nmos   4       2      1    2      OUTA   INP    TAIL   s     L
-            XM2     nmos   4       2      1    2      DIOA   INN    TAIL   s     L
-            XM3     pmos   0.3     0.48   1    1      DIOA   DIOA   VDD    d     L
-            XM4     pmos   0.3     0.48   1    1      OUTA   DIOA   VDD    d     L
-            XMP5    pmos   0.375   0.48   1    1      TRIP   OUTA   VDD    s     L
-"""
+#           w       l
+SINK_UNIT = (0.3,   8.0)       # XMNB0, XMNT, XMNS
+BIAS_UNIT = (1.0,   4.0)       # XMPB0, XMPB1
+PAIR = (2.0, 2.0)              # each of the two fingers of XM1 and XM2
+LOAD = (0.3, 0.175)            # XM3, XM4
+PULL_UP = (0.38, 0.175)        # each of the two fingers of XMP5
 
-# ==============================================================================
-# Placement plan
-# ==============================================================================
-# Strap regions and device columns, left to right. A column stacks its rows
-# upwards from a tie, through one or more patterns, to a tie:
-#   centroid A B   fingers as A B B A A B B A ..., a dummy at each end
-#   spread A B C   units interleaved evenly, a dummy at each end
-#   plain A        A's fingers in a row, no dummies
-# share (k, n) deals a spread out to n columns, row by row, and keeps the k-th.
-# Ties and dummies are on the column's well net, or on VSS, and go to the side
-# that has its strap. A finger right above a tie whose left terminal is the
-# tie's net drops straight onto the tie. centre lifts a column until its middle
-# is level with the named device's fingers, and pitch widens a region's straps.
-#
-# The input gates come into the region left of the pair, away from its drains.
-# XM1 takes the pair's inner fingers and XM4 the load's lower one, so OUTA only
-# spans the middle of the pair and the short load column beside it. XMP5 sits
-# at the load column's foot with its source on the well tie, and the sink units
-# have a column of their own to its right, so TRIP joins their drains and
-# XMP5's drain on one strap. The wide pitches keep OUTA and TRIP clear of the
-# straps beside them.
+# nMOS units under one gate sheet on VBN: D the diode, T the tail, S the sink
+SINK_COUNTS = {"D": 1, "T": 10, "S": 13}
+SINK_DRAIN = {"D": "VBN", "T": "TAIL", "S": "TRIP"}
 
-PLAN = [
-    ("straps", "IBS VBN", {"outer": True}),
-    ("column", "spread XMPB0 XMPB1", {"well": "VDD"}),
-    ("straps", "VDD VSS", {}),
-    ("column", "spread XMNB0 XMNT", {"share": (0, 2)}),
-    ("straps", "VSS VBN TAIL", {}),
-    ("column", "spread XMNB0 XMNT", {"share": (1, 2), "mirror": True}),
-    ("straps", "VSS INN INP TAIL", {}),
-    ("column", "centroid XM2 XM1", {}),
-    ("straps", "OUTA DIOA", {"pitch": 1.2}),
-    ("column", "plain XMP5 ; centroid XM4 XM3", {"well": "VDD", "centre": "XM1"}),
-    ("straps", "VDD TRIP", {"pitch": 1.2}),
-    ("column", "spread XMNS", {}),
-    ("straps", "VBN VSS", {"outer": True}),
-]
+# pMOS units under one gate sheet on IBS: D the diode, B the 100 nA leg
+BIAS_ORDER = "BBBBBDBBBBB"
+BIAS_DRAIN = {"D": "IBS", "B": "VBN"}
 
-# Metal3 lanes under the columns, bottom to top. Straps drop onto them, and a
-# lane runs between its straps, or on to the right edge for a pin.
+DUMMIES = 2                    # rows at each end of the nMOS unit column
 
-#           net    width  pin
-LANES = """
-            VSS    1.0    right
-            VDD    1.0    right
-            VBN    0.3    -
-            TAIL   0.3    -
-"""
-
-# Ports that leave through the top edge on Metal3, and the end they go to
-TOP_PINS = {"INN": "left", "INP": "right"}
-
-# Port that leaves through the bottom edge on its own strap
-BOTTOM_PIN = "IBS"
-
-# Port that leaves through the right edge on Metal3, between the lanes and the
-# columns' feet, so that its strap stops short of the lanes
-RIGHT_PIN = "TRIP"
+# Input pair: one diffusion, dummy A B B A dummy. A is XM2 (INN), B is XM1
+# (INP); B's drain is the middle strip, so OUTA carries one strip only. The
+# dummies share A's drain strips, so every terminal of theirs is on DIOA.
+PAIR_GATES = ["DIOA", "INN", "INP", "INP", "INN", "DIOA"]
+PAIR_STRIPS = ["DIOA", "DIOA", "TAIL", "OUTA", "TAIL", "DIOA", "DIOA"]
 
 # ==============================================================================
 # Drawing rules
 # ==============================================================================
-PITCH = 0.60         # straps
-ROW_GAP = 1.00       # active top to the next row
-MARGIN = 1.20        # strap centre to a region's edge beside a column
-WELL = 0.90          # n-well beyond the pMOS rows it holds
-LANE_GAP = 0.30      # lane edge to lane edge
-FOOT_GAP = 1.00      # top lane to the columns' ties
-BAND_GAP = 0.60      # highest shape of the columns to the top pins' wire
+PITCH = 0.60         # straps, lanes and unit rows
+WELL = 0.90          # n-well beyond the pMOS it holds
 
 canvas = Canvas("comparator")
 box, horizontal, vertical, via, place = canvas.box, canvas.horizontal, canvas.vertical, canvas.via, canvas.place
 Finger = functools.partial(Finger, canvas)
-LANE_Y = {}
-LANE_WIDTH = {}
-LANE_PIN = {}
+
+
+def unit_order(counts):
+    """Units bottom to top, one letter each, reading the same both ways but
+    for the centre, which holds one unit of each branch with an odd count.
+
+    Each half is filled by taking at every row the branch furthest behind its
+    share."""
+    odd = "".join(letter for letter, count in counts.items() if count % 2)
+    half = {letter: count // 2 for letter, count in counts.items()}
+    rows, placed, order = sum(half.values()), dict.fromkeys(counts, 0), []
+    for row in range(rows):
+        letter = max(half, key=lambda name: (half[name] * (row + 1) / rows - placed[name], half[name]))
+        placed[letter] += 1
+        order.append(letter)
+    return "".join(order) + odd + "".join(reversed(order))
 
 
 # ==============================================================================
-# Table and row orders
+# Unit columns
 # ==============================================================================
-def parse(table):
-    devices = {}
-    for line in table.strip().splitlines():
-        name, model, w, l, m, split, d, g, s, left, gate = line.split()
-        devices[name] = dict(model=model, w=float(w), l=float(l), fingers=int(m) * int(split),
-                             d=d, g=g, s=s, left=left, gate=gate)
-        devices[name]["finger_w"] = float(w) / int(split)
-    return devices
+def unit_column(model, size, order, drains, x0, y0, straps, pitch, dummies, mirrored=False):
+    """Units stacked under one gate sheet, sources to a tap on the outer side,
+    drains to their straps on the inner side (right, or left when mirrored).
+    A drain net with no strap goes up to Metal2 on its own strip. Returns the
+    centre lines of the two gate bars and the drain joins of every net."""
+    w, l = size
+    unit_x = x0 if mirrored else x0 + 1.6
+    inner, outer = (unit_x + 0.15, unit_x + l + 0.53) if mirrored else (unit_x + l + 0.53, unit_x + 0.15)
+    rows = [y0 + 1.2 + i * pitch for i in range(len(order) + 2 * dummies)]
+    low, high = rows[0], rows[-1]
+    joins = {net: [] for net in drains.values()}
 
-
-def centroid(names, devices):
-    """Fingers of two devices as A B B A A B B A ..."""
-    first, second = names
-    count = devices[first]["fingers"]
-    if devices[second]["fingers"] != count:
-        raise ValueError(f"{first} and {second} need equal finger counts for a common centroid")
-    cycle = [first, second, second, first]
-    return [cycle[i % 4] for i in range(2 * count)]
-
-
-def spread(names, devices):
-    """Units of several devices interleaved. Each device's units sit at even
-    steps centred on the row, so a device of one unit takes the middle."""
-    total = sum(devices[name]["fingers"] for name in names)
-    units = []
-    for rank, name in enumerate(names):
-        count = devices[name]["fingers"]
-        units += [((k + 0.5) * total / count, count, rank, name) for k in range(count)]
-    return [name for *_, name in sorted(units)]
-
-
-def column_tokens(rows, options, devices):
-    """Row tokens of a column bottom to top: tap, ~NAME for a dummy, NAME."""
-    tokens = ["tap"]
-    for pattern in rows.split(";"):
-        kind, *names = pattern.split()
-        if kind == "plain":
-            tokens += [name for name in names for _ in range(devices[name]["fingers"])]
-            continue
-        order = centroid(names, devices) if kind == "centroid" else spread(names, devices)
-        index, count = options.get("share", (0, 1))
-        order = order[index::count]
-        tokens += [f"~{order[0]}"] + order + [f"~{order[-1]}"]
-    return tokens + ["tap"]
-
-
-# ==============================================================================
-# Strap regions
-# ==============================================================================
-class Region:
-    """Metal2 straps, one a net, between two columns."""
-
-    def __init__(self, nets, x, outer_left=False, outer_right=False, pitch=PITCH):
-        self.nets = nets
-        start = WIRE / 2 if outer_left else MARGIN
-        self.x = {net: x + start + i * pitch for i, net in enumerate(nets)}
-        self.width = start + (len(nets) - 1) * pitch + (WIRE / 2 if outer_right else MARGIN)
-        self.joins = {net: [] for net in nets}
-
-    def join(self, net, y):
-        if net not in self.x:
-            raise KeyError(f"no strap for {net} in the region with {' '.join(self.nets)}")
-        self.joins[net].append(y)
-        return self.x[net]
-
-
-# Wires into the region on a column's left run on Metal1, into the one on its
-# right on Metal3, so that wires of the two columns beside a region never meet.
-
-def to_left(region, net, x, y):
-    strap = region.join(net, y)
-    horizontal("Metal1", strap - WIRE / 2, x, y)
-    via(strap, y, 1, 2)
-
-
-def to_right(region, net, x, y):
-    strap = region.join(net, y)
-    box("Metal1", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-    via(x, y, 1, 3)
-    horizontal("Metal3", x - WIRE / 2, strap + WIRE / 2, y)
-    via(strap, y, 2, 3)
-
-
-# ==============================================================================
-# Columns
-# ==============================================================================
-def row_height(token, devices):
-    if token == "tap":
-        return 1.0
-    return max(devices[token.lstrip("~")]["finger_w"], 0.3)
-
-
-def column_width(tokens, devices):
-    return max(devices[token.lstrip("~")]["l"] + 0.74 for token in tokens if token != "tap")
-
-
-def row_bottoms(tokens, devices):
-    """Each row's bottom above the column's foot."""
-    bottoms, y = [], 0.0
-    for token in tokens:
-        bottoms.append(y)
-        y += row_height(token, devices) + ROW_GAP
-    return bottoms
-
-
-def column_lift(tokens, options, devices, columns):
-    """Height that puts the column's middle level with the middle of the
-    fingers of the device named by centre, drawn in another column."""
-    name = options.get("centre")
-    if not name:
-        return 0.0
-    for other in columns:
-        if name in other:
-            middles = [bottom + row_height(token, devices) / 2
-                       for token, bottom in zip(other, row_bottoms(other, devices)) if token == name]
-            break
-    else:
-        raise KeyError(f"no column holds {name}")
-    bottoms = row_bottoms(tokens, devices)
-    height = bottoms[-1] + row_height(tokens[-1], devices)
-    return max(0.0, snap(sum(middles) / len(middles) - height / 2))
-
-
-def draw_column(tokens, options, x, width, y0, devices, left, right):
-    """Rows from y0 up. Returns the column's top."""
-    well = options.get("well")
-    tie = well or "VSS"
-    mirror = options.get("mirror", False)
-    on_left = tie in left.x
-    y, length, tap = y0, 0.0, None
-    for token in tokens:
-
-        # substrate or well tie
-        if token == "tap":
-            at = x if on_left else x + width - 1.0
-            tap = (at + 0.5, y + 0.5)
-            place("ntap1" if well else "ptap1", at, y, w="1u", l="1u")
-            (to_left if on_left else to_right)(left if on_left else right, tie, at + 0.5, y + 0.5)
-            y += 1.0 + ROW_GAP
-            continue
-
-        name = token.lstrip("~")
-        device = devices[name]
-        finger = Finger(device["model"], device["finger_w"], device["l"], x, y)
-        length = max(length, finger.length)
-        middle = snap(finger.middle)
-        y = finger.top + ROW_GAP
-        below, tap = tap, None
-
-        # dummy, every terminal on the tie's net
-        if token[0] == "~":
-            if on_left:
-                to_left(left, tie, finger.left, middle)
+    # units, drain to the strap of its branch
+    for index, y in enumerate(rows):
+        unit = Finger(model, w, l, unit_x, y)
+        position = index - dummies
+        if 0 <= position < len(order):
+            net = drains[order[position]]
+            strap = straps.get(net)
+            if mirrored:
+                # on Metal3, clear of the nMOS column's drain wires at the straps
+                box("Metal1", inner - 0.15, unit.middle - 0.15, inner + 0.15, unit.middle + 0.15)
+                via(inner, unit.middle, 1, 3)
+                horizontal("Metal3", strap - WIRE / 2, inner + WIRE / 2, unit.middle)
+                via(strap, unit.middle, 2, 3)
+            elif strap is None:
+                # up to a Metal2 strap over the drain strips
+                box("Metal1", inner - 0.15, unit.middle - 0.15, inner + 0.15, unit.middle + 0.15)
+                via(inner, unit.middle, 1, 2)
             else:
-                to_right(right, tie, finger.right, middle)
-            line = finger.gate_contact("L", reach=(finger.left, finger.right))
-            vertical("Metal1", finger.left, finger.top, line, 0.16)
-            vertical("Metal1", finger.right, finger.top, line, 0.16)
-            continue
+                horizontal("Metal1", inner - 0.08, strap + WIRE / 2, unit.middle)
+                via(strap, unit.middle, 1, 2)
+            joins[net].append(unit.middle)
 
-        # source, drain and gate
-        near, far = ("s", "d") if device["left"] == "s" else ("d", "s")
-        gate_side = device["gate"]
-        if mirror:
-            near, far = far, near
-            gate_side = "R" if gate_side == "L" else "L"
-        if device[near] == tie and below:
-            # straight down onto the tie below, no strap on the left
-            vertical("Metal1", finger.left, below[1], finger.y + 0.1, 0.16)
-            box("Metal1", finger.left - 0.08, below[1] - 0.47, below[0], below[1] + 0.47)
-        else:
-            to_left(left, device[near], finger.left, middle)
-        to_right(right, device[far], finger.right, middle)
-        line = finger.top + 0.42
-        gate = device["g"]
-        if gate_side == "L":
-            finger.gate_contact("L", reach=(left.join(gate, line),))
-            via(left.x[gate], line, 1, 2)
-        else:
-            turn = finger.right + 0.6
-            finger.gate_contact("R", reach=(turn,))
-            to_right(right, gate, turn, line)
+    # gate sheet with contact bars at both ends; the dummies' strips go to the bars
+    start = unit_x + 0.34
+    box("GatPoly", start, low - 0.37, start + l, high + w + 0.37)
+    bars = []
+    for edge, sign in ((low, -1), (high + w, 1)):
+        count = max(2, int((l - 0.6) / 0.5) + 1)
+        for k in range(count):
+            centre = start + 0.3 + k * (l - 0.6) / (count - 1)
+            box("Cont", centre - 0.08, edge + sign * 0.14, centre + 0.08, edge + sign * 0.30)
+        line = edge + sign * 0.22
+        box("Metal1", unit_x + 0.07, line - 0.15, unit_x + l + 0.61, line + 0.15)
+        bars.append(line)
+    for strip in (inner, outer):
+        vertical("Metal1", strip, low - 0.22, rows[dummies - 1] + w, 0.16)
+        vertical("Metal1", strip, rows[-dummies], high + w + 0.22, 0.16)
 
-    top = y - ROW_GAP
-    if well:
-        box("NWell", x - WELL, y0 - WELL, x + length + WELL, top + WELL)
-    return top
+    # sources to the tap
+    tap_x = unit_x + l + 1.28 if mirrored else x0
+    first, last = rows[dummies], rows[-dummies - 1] + w
+    if mirrored:
+        box("Metal1", outer - 0.08, first, tap_x + 0.92, last)
+    else:
+        box("Metal1", tap_x + 0.08, first, outer + 0.08, last)
+    tap = "ntap1" if model == "pmos" else "ptap1"
+    place(tap, tap_x, low - 0.5, w="1u", l=microns(snap(high + w + 1.0 - low)))
+    if model == "pmos":
+        box("pSD", unit_x - 0.18, low - 0.3, unit_x + l + 0.86, high + w + 0.3)
+        box("NWell", unit_x - WELL, low - 0.5 - WELL, tap_x + 1.0 + WELL, high + w + 0.5 + WELL)
+    return bars, joins
 
 
 # ==============================================================================
-# Lanes and pins
+# Input pair
 # ==============================================================================
-def set_lanes():
-    y = 0.0
-    for line in LANES.strip().splitlines():
-        net, width, pin = line.split()
-        width = float(width)
-        LANE_Y[net], LANE_WIDTH[net] = y + width / 2, width
-        if pin != "-":
-            LANE_PIN[net] = pin
-        y += width + LANE_GAP
-    return y - LANE_GAP
+def pair_row(x0, y0):
+    """One diffusion, gates contacted below: the A gates on a bar just under
+    the row, the B gates further down. Returns the fingers, the x of every
+    strip and the gate bars of every net."""
+    w, l = PAIR
+    step = l + 0.38
+    fingers = [Finger("nmos", w, l, x0 + i * step, y0) for i in range(len(PAIR_GATES))]
+    strips = [fingers[0].left] + [finger.right for finger in fingers]
+    near, far = y0 - GATE_LINE, y0 - GATE_LINE - 1.0
 
-
-def draw_straps(regions, band, foot, right):
-    """Every strap from its lane, its pin's wire or the bottom edge to its
-    highest join. Returns the x of each top pin's strap."""
-    users, top_straps = {}, {}
-    for region in regions:
-        for net, joins in region.joins.items():
-            if not joins:
-                continue
-            x = region.x[net]
-            low, high = min(joins), max(joins)
-            if net in LANE_Y:
-                low = LANE_Y[net]
-                via(x, low, 2, 3)
-                users.setdefault(net, []).append(x)
-            elif net == BOTTOM_PIN:
-                low = WIRE
-                via(x, low, 2, 3)
-                box("Metal3", x - WIRE / 2, 0.0, x + WIRE / 2, 2 * WIRE)
-                canvas.label(net, x, WIRE / 2, "Metal3")
-            elif net == RIGHT_PIN:
-                low = snap(foot - FOOT_GAP / 2)
-                via(x, low, 2, 3)
-                horizontal("Metal3", x - WIRE / 2, right, low)
-                canvas.label(net, right - WIRE / 2, low, "Metal3")
-            if net in TOP_PINS:
-                high = band
-                via(x, high, 2, 3)
-                top_straps[net] = x
-            vertical("Metal2", x, low - WIRE / 2, high + WIRE / 2)
-    return users, top_straps
-
-
-def draw_lanes(users, right):
-    for net, xs in users.items():
-        start = min(xs) - WIRE
-        end = right if net in LANE_PIN else min(max(xs) + WIRE, right)
-        horizontal("Metal3", start, end, LANE_Y[net], LANE_WIDTH[net])
-        if net in LANE_PIN:
-            canvas.label(net, right - 0.3, LANE_Y[net], "Metal3")
-
-
-def draw_top_pins(top_straps, band, right):
-    """The input wires along the top edge, each out to its own end."""
-    for net, x in top_straps.items():
-        if TOP_PINS[net] == "left":
-            horizontal("Metal3", 0.0, x + WIRE / 2, band)
-            canvas.label(net, WIRE / 2, band, "Metal3")
+    # gate contacts, three along each 2 um gate
+    bars = {}
+    for finger, net in zip(fingers, PAIR_GATES):
+        start, end = finger.gate
+        centre = (start + end) / 2
+        line = far if net == "INP" else near
+        box("GatPoly", start, line - 0.15, end, y0)
+        contacts = [centre - 0.5, centre, centre + 0.5]
+        for x in contacts:
+            box("Cont", x - 0.08, line - 0.08, x + 0.08, line + 0.08)
+        bars.setdefault(net, []).append((contacts[0] - 0.15, contacts[-1] + 0.15, line))
+    for net, pieces in bars.items():
+        if net == "DIOA":
+            # dummy gate out to the dummy's outer strip
+            for (x1, x2, line), finger in zip(pieces, (fingers[0], fingers[-1])):
+                strip = finger.left if finger is fingers[0] else finger.right
+                box("Metal1", min(x1, strip - 0.08), line - 0.15, max(x2, strip + 0.08), line + 0.15)
+                vertical("Metal1", strip, line, y0 + 0.1, 0.16)
         else:
-            horizontal("Metal3", x - WIRE / 2, right, band)
-            canvas.label(net, right - WIRE / 2, band, "Metal3")
+            line = pieces[0][2]
+            bars[net] = [(min(p[0] for p in pieces), max(p[1] for p in pieces), line)]
+            box("Metal1", bars[net][0][0], line - 0.15, bars[net][0][1], line + 0.15)
+    return fingers, strips, bars
+
+
+# ==============================================================================
+# pMOS rows
+# ==============================================================================
+def load_row(size, x0, y0):
+    """Two fingers sharing their middle strip, and a dummy on each side in a
+    diffusion of its own with every terminal on its gate bar. Returns the two
+    fingers, the dummies and the three strip x."""
+    w, l = size
+    first = Finger("pmos", w, l, x0, y0)
+    second = Finger("pmos", w, l, x0 + l + 0.38, y0)
+    dummies = [Finger("pmos", w, l, x0 - (l + 0.68) - 0.3, y0),
+               Finger("pmos", w, l, second.x + l + 0.68 + 0.3, y0)]
+    for dummy in dummies:
+        line = short_gate_contact(dummy, reach=(dummy.left, dummy.right))
+        for strip in (dummy.left, dummy.right):
+            vertical("Metal1", strip, dummy.top, line, 0.16)
+    return first, second, dummies, (first.left, first.right, second.right)
+
+
+def short_gate_contact(finger, reach=(), below=False):
+    """Poly landing, contact and Metal1 bar on a gate shorter than 0.3 um.
+
+    The contact sits on the 5 nm grid next to the gate's centre: a centre
+    2.5 nm off the grid snaps into a contact 5 nm too wide, which the deck
+    reads as a contact bar. Returns the bar's centre line."""
+    start, end = finger.gate
+    centre = snap((start + end) / 2 - 0.001)
+    edge = finger.y if below else finger.top
+    sign = -1 if below else 1
+    box("GatPoly", start, edge, end, edge + sign * 0.10)
+    box("GatPoly", centre - 0.15, edge + sign * 0.10, centre + 0.15, edge + sign * 0.57)
+    box("Cont", centre - 0.08, edge + sign * 0.34, centre + 0.08, edge + sign * 0.50)
+    line = edge + sign * GATE_LINE
+    horizontal("Metal1", min([centre - 0.15] + [x - WIRE / 2 for x in reach]),
+               max([centre + 0.15] + [x + WIRE / 2 for x in reach]), line)
+    return line
 
 
 # ==============================================================================
 # Floorplan
 # ==============================================================================
+# The pair lies at the bottom with OUTA in its middle strip. XM4's drain and
+# XMP5's gates sit straight above that strip, and the nMOS unit column above
+# them has its drain strips on the same line, so that OUTA and TRIP each run
+# up one short vertical. The straps of the other nets lie right of the line.
+
+def strip_via(x, y, upper):
+    """A Metal1 landing on a strip and the cuts up to Metal<upper>."""
+    box("Metal1", x - 0.15, y - 0.19, x + 0.15, y + 0.19)
+    via(x, y, 1, upper)
+
+
 def main():
-    devices = parse(DEVICES)
-    foot = set_lanes() + FOOT_GAP
+    # input pair, OUTA in the middle
+    pair_x, pair_y = 3.0, 4.0
+    fingers, strips, gate_bars = pair_row(pair_x, pair_y)
+    outa = strips[PAIR_STRIPS.index("OUTA")]
+    top = pair_y + PAIR[0] - 0.19
+    tail_bar, dioa_bar = pair_y + PAIR[0] + 1.0, pair_y + PAIR[0] + 1.6
+    for x, net in zip(strips, PAIR_STRIPS):
+        strip_via(x, top, 2)
+        if net == "OUTA":
+            continue
+        bar = tail_bar if net == "TAIL" else dioa_bar
+        vertical("Metal2", x, top, bar + WIRE / 2)
+        via(x, bar, 2, 3)
+    horizontal("Metal3", strips[0] - WIRE / 2, strips[-1] + WIRE / 2, dioa_bar)
 
-    # regions and columns, left to right
-    columns = [column_tokens(rows, options, devices) for kind, rows, options in PLAN if kind == "column"]
-    items, x = [], 0.0
-    for index, (kind, rows, options) in enumerate(PLAN):
-        if kind == "straps":
-            outer = options.get("outer", False)
-            item = Region(rows.split(), x, outer and index == 0, outer and index == len(PLAN) - 1,
-                          options.get("pitch", PITCH))
-            x += item.width
-        else:
-            tokens = column_tokens(rows, options, devices)
-            lift = column_lift(tokens, options, devices, columns)
-            item = (tokens, options, x, column_width(tokens, devices), foot + lift)
-            x += item[3]
-        items.append(item)
-    right = x
+    # substrate ties under the pair
+    tie_y = pair_y - 3.0
+    pair_end = fingers[-1].x + PAIR[1] + 0.68
+    place("ptap1", pair_x, tie_y, w=microns(snap(pair_end - pair_x)), l="1u")
 
-    # columns, then the straps that their wires reached
-    for index, item in enumerate(items):
-        if not isinstance(item, Region):
-            draw_column(*item, devices=devices, left=items[index - 1], right=items[index + 1])
-    regions = [item for item in items if isinstance(item, Region)]
+    # inputs down to the bottom edge, INN from its bar's left end, INP from its bar's right end
+    for net, end in (("INN", 0), ("INP", 1)):
+        x1, x2, line = gate_bars[net][0]
+        x = x1 + 0.15 if end == 0 else x2 - 0.15
+        via(x, line, 1, 2)
+        vertical("Metal2", x, 0.2, line + WIRE / 2)
+        canvas.label(net, x, 0.4, "Metal2")
 
-    band = canvas.bounds().top + BAND_GAP + WIRE / 2
-    users, top_straps = draw_straps(regions, band, foot, right)
-    draw_lanes(users, right)
-    draw_top_pins(top_straps, band, right)
+    # mirror load and pull-up rows, XM4's drain and the pull-up's shared drain on the OUTA line
+    load_y, pull_y = 10.0, 12.0
+    load_x = outa - 2 * LOAD[1] - 0.91
+    xm3, xm4, load_dummies, (dioa, load_vdd, load_out) = load_row(LOAD, load_x, load_y)
+    pull_x = outa - PULL_UP[1] - 0.53
+    xp5a, xp5b, pull_dummies, (pull_left, trip, pull_right) = load_row(PULL_UP, pull_x, pull_y)
+
+    # XM3 and XM4 gates on one bar above, XM3's drain up to it, DIOA down to the pair
+    line = short_gate_contact(xm3, reach=(sum(xm4.gate) / 2, dioa))
+    short_gate_contact(xm4, reach=(sum(xm3.gate) / 2,))
+    vertical("Metal1", dioa, xm3.top, line, 0.16)
+    via(dioa, line, 1, 2)
+    vertical("Metal2", dioa, dioa_bar - WIRE / 2, line + WIRE / 2)
+    via(dioa, dioa_bar, 2, 3)
+
+    # OUTA: pair strip, XM4's drain, XMP5's gate bar
+    gate_line = short_gate_contact(xp5a, reach=(sum(xp5b.gate) / 2,), below=True)
+    short_gate_contact(xp5b, reach=(sum(xp5a.gate) / 2,), below=True)
+    strip_via(load_out, load_y + 0.19, 2)
+    vertical("Metal2", outa, top, gate_line + WIRE / 2)
+    via(outa, gate_line, 1, 2)
+
+    # supply bars under the load row and over the pull-up row
+    vdd_low = load_y - 1.0
+    pull_top = pull_y + PULL_UP[0] - 0.19
+    vdd_high = pull_y + PULL_UP[0] + 1.0
+    strip_via(load_vdd, load_y + 0.19, 2)
+    vertical("Metal2", load_vdd, vdd_low - WIRE / 2, load_y + 0.19)
+    via(load_vdd, vdd_low, 2, 3)
+    for dummy in load_dummies:
+        x = dummy.left if dummy.x < load_x else dummy.right
+        line = dummy.top + GATE_LINE
+        via(x, line, 1, 2)
+        vertical("Metal2", x, vdd_low - WIRE / 2, line + WIRE / 2)
+        via(x, vdd_low, 2, 3)
+    for x in (pull_left, pull_right):
+        strip_via(x, pull_top, 2)
+        vertical("Metal2", x, pull_top, vdd_high + WIRE / 2)
+        via(x, vdd_high, 2, 3)
+    for dummy in pull_dummies:
+        x = dummy.left if dummy.x < pull_x else dummy.right
+        line = dummy.top + GATE_LINE
+        via(x, line, 1, 2)
+        vertical("Metal2", x, line - WIRE / 2, vdd_high + WIRE / 2)
+        via(x, vdd_high, 2, 3)
+
+    # n-well of both rows and its tie, which joins the two supply bars
+    right = pull_dummies[1].x + PULL_UP[1] + 0.68
+    tie_x = right + 0.6
+    place("ntap1", tie_x, load_y, w="1u", l=microns(snap(pull_y + PULL_UP[0] - load_y)))
+    tie = tie_x + 0.5
+    via(tie, (load_y + pull_y + PULL_UP[0]) / 2, 1, 2)
+    vertical("Metal2", tie, vdd_low - WIRE / 2, vdd_high + WIRE / 2)
+    via(tie, vdd_low, 2, 3)
+    via(tie, vdd_high, 2, 3)
+    left = min(load_dummies[0].x, pull_dummies[0].x)
+    box("NWell", left - WELL, load_y - WELL, tie_x + 1.0 + WELL, pull_y + PULL_UP[0] + WELL)
+    horizontal("Metal3", load_dummies[0].left - WIRE / 2, tie + WIRE / 2, vdd_low)
+
+    # nMOS units above, their drain strips on the OUTA line; TRIP straight up on Metal2
+    column_y = vdd_high + 1.2
+    sink_x = outa - SINK_UNIT[1] - 0.53 - 1.6
+    straps = {"TAIL": tie + 1.2, "VBN": tie + 1.8, "IBS": tie + 2.4}
+    sink_order = unit_order(SINK_COUNTS)
+    sink_bars, sink_joins = unit_column(
+        "nmos", SINK_UNIT, sink_order, SINK_DRAIN, sink_x, column_y, straps, PITCH, DUMMIES)
+    horizontal("Metal1", outa - 0.1, straps["VBN"] + WIRE / 2, sink_bars[1])
+    via(straps["VBN"], sink_bars[1], 1, 2)
+    strip_via(trip, pull_top, 2)
+    ends = sink_joins["TRIP"] + [pull_top]
+    vertical("Metal2", trip, min(ends) - WIRE / 2, max(ends) + WIRE / 2)
+
+    # pMOS bias units right of the straps, mirrored so that their drains face them
+    bias_x = straps["IBS"] + 1.0
+    bias_bars, bias_joins = unit_column(
+        "pmos", BIAS_UNIT, BIAS_ORDER, BIAS_DRAIN, bias_x, column_y, straps, 1.3, 1, mirrored=True)
+    horizontal("Metal1", straps["IBS"] - WIRE / 2, bias_x + 0.1, bias_bars[1])
+    via(straps["IBS"], bias_bars[1], 1, 2)
+    bias_tie = bias_x + BIAS_UNIT[1] + 1.28 + 0.5
+    via(bias_tie, column_y + 1.2, 1, 2)
+    vertical("Metal2", bias_tie, vdd_high - WIRE / 2, column_y + 1.2 + WIRE / 2)
+    via(bias_tie, vdd_high, 2, 3)
+    horizontal("Metal3", pull_dummies[0].left - WIRE / 2, bias_tie + WIRE / 2, vdd_high)
+
+    # TAIL from its strap down to the pair's bar
+    horizontal("Metal3", strips[PAIR_STRIPS.index("TAIL")] - WIRE / 2, straps["TAIL"] + WIRE / 2, tail_bar)
+    via(straps["TAIL"], tail_bar, 2, 3)
+
+    # straps
+    for net, x in straps.items():
+        ends = sink_joins.get(net, []) + bias_joins.get(net, [])
+        ends.append({"TAIL": tail_bar, "VBN": sink_bars[1], "IBS": bias_bars[1]}[net])
+        vertical("Metal2", x, min(ends) - WIRE / 2, max(ends) + WIRE / 2)
+
+    # substrate ties joined on Metal1 along the left edge
+    column_tie = sink_x + 0.5
+    horizontal("Metal1", column_tie - WIRE / 2, pair_x + 0.5, tie_y + 0.5)
+    vertical("Metal1", column_tie, tie_y + 0.5, column_y + 1.0)
+
+    # ports
+    canvas.label("TRIP", trip, pull_top + 1.0, "Metal2")
+    canvas.label("IBS", straps["IBS"], bias_bars[1], "Metal2")
+    canvas.label("VDD", tie, vdd_high, "Metal3")
+    canvas.label("VSS", column_tie, (tie_y + column_y) / 2, "Metal1")
     canvas.write()
+    size = canvas.bounds()
+    print(f"comparator area: {size.width() * size.height():.0f} um^2")
 
 
 if __name__ == "__main__":
