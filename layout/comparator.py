@@ -219,6 +219,17 @@ def strip_via(x, y, upper):
     via(x, y, 1, upper)
 
 
+
+def tie_dummies(dummies, centre, bar):
+    """Each dummy's outer strip and gate bar onto a supply bar on Metal3."""
+    for dummy in dummies:
+        x = dummy.left if dummy.x < centre else dummy.right
+        line = dummy.top + GATE_LINE
+        via(x, line, 1, 2)
+        vertical("Metal2", x, min(bar, line) - WIRE / 2, max(bar, line) + WIRE / 2)
+        via(x, bar, 2, 3)
+
+
 def main():
     # input pair, OUTA in the middle
     pair_x, pair_y = 3.0, 4.0
@@ -277,22 +288,12 @@ def main():
     strip_via(load_vdd, load_y + 0.19, 2)
     vertical("Metal2", load_vdd, vdd_low - WIRE / 2, load_y + 0.19)
     via(load_vdd, vdd_low, 2, 3)
-    for dummy in load_dummies:
-        x = dummy.left if dummy.x < load_x else dummy.right
-        line = dummy.top + GATE_LINE
-        via(x, line, 1, 2)
-        vertical("Metal2", x, vdd_low - WIRE / 2, line + WIRE / 2)
-        via(x, vdd_low, 2, 3)
+    tie_dummies(load_dummies, load_x, vdd_low)
     for x in (pull_left, pull_right):
         strip_via(x, pull_top, 2)
         vertical("Metal2", x, pull_top, vdd_high + WIRE / 2)
         via(x, vdd_high, 2, 3)
-    for dummy in pull_dummies:
-        x = dummy.left if dummy.x < pull_x else dummy.right
-        line = dummy.top + GATE_LINE
-        via(x, line, 1, 2)
-        vertical("Metal2", x, line - WIRE / 2, vdd_high + WIRE / 2)
-        via(x, vdd_high, 2, 3)
+    tie_dummies(pull_dummies, pull_x, vdd_high)
 
     # n-well of both rows and its tie, which joins the two supply bars
     right = pull_dummies[1].x + PULL_UP[1] + 0.68
