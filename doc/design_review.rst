@@ -343,7 +343,8 @@ the review of the landed channel and of the plan for the drawn channel.
      - rows comparator_delay and comparator_trip_order of
        ``signoff/comparator.toml`` on the drawn comparator at every corner;
        ``make review-budgets`` (schematic)
-     - RESULT_P3
+     - 33.4 to 36.7 ns at 40 nA and 5.6 to 29.8 ns after the crossing at
+       2.6 nA, every corner, on the extraction (met)
    * - P4
      - CI took 22 minutes, its tail two 5-minute start-up transients with
        most cores idle.
@@ -351,7 +352,10 @@ the review of the landed channel and of the plan for the drawn channel.
      - ``make test`` runs every configuration side by side, each with a
        share of the cores.
      - the CI run's time
-     - RESULT_P4
+     - 27 min for the seven configurations side by side on 8 cores (22 min
+       for three, one after another, before). Under that load the start-up
+       runs took 363 to 436 s of CPU and the mismatch samples 60 to 90 s,
+       over the plan's per-run budgets, listed.
    * - Q2
      - The new leaves and the macro would be simulated from Magic's
        unmerged extractions, several times slower.
@@ -361,7 +365,9 @@ the review of the landed channel and of the plan for the drawn channel.
        (``extracted``). The block configurations simulate Magic's netlist
        of their small blocks directly.
      - ``cpu_s`` of every bench; function on the macro at tt
-     - RESULT_Q2
+     - Merged: core 431 MOS as 91 instances, comparator 55 as 15, macro 490
+       as 118. Function on the macro took 53.7 s of CPU at tt run alone,
+       before its row went in, and 176 to 197 s in CI under full load.
    * - Q4
      - A circuit fault that patches a layout script but not the GDS leaves
        the copy simulating the unpatched block.
@@ -371,7 +377,10 @@ the review of the landed channel and of the plan for the drawn channel.
        ``build`` remakes the leaves' GDS and merged extractions.
      - faults checks of ``signoff/onaratiopulse.toml``,
        ``signoff/integrator.toml`` and ``signoff/oneshot.toml``
-     - RESULT_Q4
+     - All caught in CI: function_typ 7.27% (hold capacitor), model 19.5%
+       (reset switch), pulse_width 944 ns and reset_settling 112 mV, with
+       LVS matched in each fault copy; the comparator's swapped inputs by
+       LVS.
    * - Q5
      - Once the other blocks are drawn, the mismatch rows would run on
        their extractions while the documents say schematic.
@@ -381,7 +390,8 @@ the review of the landed channel and of the plan for the drawn channel.
        them for their schematics.
      - rows trim_range, trim_residual and stability; unit test
        ``test_schematic_replaces_every_drawn_leaf``
-     - RESULT_Q5
+     - trim_range 30 of 30, trim_residual 0.90% and stability 56.6 deg,
+       each with every block's schematic
 
 2. Crossed corners
 ------------------

@@ -40,68 +40,77 @@ and a self-timed one-shot resets the capacitor and emits one PULSE.
 ## 2. Results
 
 The table below gives each row with the sign-off run that measured it. Figures come from one run of
-`make test` on a clean clone (`.ci/run`, 20 min 46 s on 8 cores), which ended SIGNOFF PASS for all three
-configurations. The core (input mirrors, translinear
-loop, trim DAC and bias) is simulated from its drawn layout, extracted with capacitance only, and the
-integrator, comparator and one-shot from their schematics. Rows whose limit is the specification's are
-locked; supply_step and the crossed rows are the project's own. Block budgets of the plan that are still
-missed are listed, with their figures, in `signoff/pending`.
+`make test` on a clean clone (`.ci/run`, 27 min on 8 cores), which ended SIGNOFF PASS for all seven
+configurations. Every block (core, integrator, comparator, one-shot) is simulated from its drawn layout,
+extracted with capacitance only, and the channel macro's own extraction carries `function_macro`. Rows
+whose limit is the specification's are locked; supply_step, the crossed rows and the block and macro rows
+are the project's own. Plan budgets that are still missed are listed, with their figures, in
+`signoff/pending`.
 
 | row | figure | value | limit | worst corner | from | run |
 |---|---|---|---|---|---|---|
-| function_typ | tracking at code 15, r = 0.25 and 4 | 1.09% | 5% | tt | extracted core | `signoff run signoff/onaratiopulse.toml` (bench function) |
-| function | the same, every corner | 1.58% | 5% | ff_hot | extracted core | same run (function) |
-| ratio_typ | error after trim, r = 0.5 and 2 at 10 nA | 0.58% | 4% | tt | extracted core | same run (channel) |
-| ratio | error after trim over the eight-point grid | 2.15% | 5% | ff_hot | extracted core | same run (channel) |
+| function_typ | tracking at code 15, r = 0.25 and 4 | 0.74% | 5% | tt | extracted blocks | `signoff run signoff/onaratiopulse.toml` (bench function) |
+| function | the same, every corner | 0.88% | 5% | ss_cold | extracted blocks | same run (function) |
+| ratio_typ | error after trim, r = 0.5 and 2 at 10 nA | 0.59% | 4% | tt | extracted blocks | same run (channel) |
+| ratio | error after trim over the eight-point grid | 1.50% | 5% | ss_cold | extracted blocks | same run (channel) |
 | trim_range | samples in trim range, 30 seeded samples | 30 of 30 | all | tt | schematic | same run (mismatch) |
-| trim_residual | residual after trim, 30 seeded samples | 0.75% | 1% | tt | schematic | same run (mismatch) |
-| ripple | rate shift, 50 mV 1 MHz square on VDD | 0.126% | 1% | ss_cold | extracted core | same run (ripple) |
-| temperature | drift 0 to 70 C after a 27 C trim | 0.27% | 3% | tt | extracted core | same run (temperature) |
-| noise | relative output current noise, 0.5 to 10 Hz, .noise estimate | -68.2 dB | -60 dB | ss_cold | extracted core | same run (noise) |
-| power | I_A = I_B = 100 nA | 2.93 uW | 7 uW | tt | extracted core | same run (power) |
-| stability | lowest phase margin, eight loops, six grid corners | 56.3 deg | 45 deg | ss_cold | schematic | same run (stability) |
-| startup | settling after power-up | 1.11 ms | 2 ms | ss_cold | extracted core | same run (startup) |
-| supply_step | worst period after 50 mV VDD steps, r = 1, 2 nA | 0.20% | 0.5% | ss_cold | extracted core | same run (supply_step) |
-| ratio_stretch | grid error held to 2.5% (stretch) | 2.15% | 2.5% | ff_hot | extracted core | same run (channel) |
-| low_light | ratio 1 at 500 pA, 0 to 40 C (stretch) | 0.12% | 5% | tt | extracted core | same run (temperature) |
-| core_tracking | core alone over the grid | 1.81% | 3% | ff_hot | extracted core | `signoff run signoff/core.toml` (core_dc) |
-| core DRC, LVS | kit DRC deck, Magic and netgen | 0 errors, match | | | layout | same run (drc, lvs) |
-| core area | reported, not bound | 110 840 um^2 | | | layout | same run (lvs) |
-| function_crossed | tracking at code 15 at 13 crossed corners | 1.94% | 5% | sf 1.26 V 70 C | extracted core | `signoff run signoff/crossed.toml` (function) |
-| ratio_crossed | error after trim over the grid | 2.20% | 5% | sf 1.26 V 70 C | extracted core | same run (channel) |
-| long_run | six periods at 15 and 50 nA | 1.31% | 5% | sf 1.14 V 70 C, res wcs, cap bcs | extracted core | same run (long_run) |
-| stability_crossed | lowest phase margin, eight loops, six grid corners | 53.9 deg | 45 deg | ss 1.26 V 0 C | schematic | same run (stability) |
-| model | model against transistors, r = 0.25 and 4 at 10 nA, code 15 | 0.25% | 2% | ff_hot | model, extracted core | `signoff run signoff/onaratiopulse.toml` (model) |
+| trim_residual | residual after trim, 30 seeded samples | 0.90% | 1% | tt | schematic | same run (mismatch) |
+| ripple | rate shift, 50 mV 1 MHz square on VDD | 0.078% | 1% | ss_cold | extracted blocks | same run (ripple) |
+| temperature | drift 0 to 70 C after a 27 C trim | 0.29% | 3% | tt | extracted blocks | same run (temperature) |
+| noise | relative output current noise, 0.5 to 10 Hz, .noise estimate | -68.2 dB | -60 dB | ss_cold | extracted blocks | same run (noise) |
+| power | I_A = I_B = 100 nA | 3.20 uW | 7 uW | tt | extracted blocks | same run (power) |
+| stability | lowest phase margin, eight loops, six grid corners | 56.6 deg | 45 deg | ss_cold | schematic | same run (stability) |
+| startup | settling after power-up | 1.11 ms | 2 ms | tt | extracted blocks | same run (startup) |
+| supply_step | worst period after 50 mV VDD steps, r = 1, 2 nA | 0.23% | 0.5% | ff_hot | extracted blocks | same run (supply_step) |
+| ratio_stretch | grid error held to 2.5% (stretch) | 1.50% | 2.5% | ss_cold | extracted blocks | same run (channel) |
+| low_light | ratio 1 at 500 pA, 0 to 40 C (stretch) | 0.23% | 5% | tt | extracted blocks | same run (temperature) |
+| model | model against transistors, r = 0.25 and 4 at 10 nA, code 15 | 0.38% | 2% | ff_hot | model, extracted blocks | same run (model) |
 | counter_bench | mismatches against the reference model | 0 | 0 | | RTL, Icarus | same run (counter) |
 | counter_reset | output bits unknown after reset | 0 | 0 | | RTL, Icarus | same run (counter) |
 | slack_slow | worst setup and hold slack, 5% derate | 0.548 ns | 0 ns | slow | routed counter | same run (flow) |
 | slack_fast | worst setup and hold slack, 5% derate | 0.200 ns | 0 ns | fast | routed counter | same run (flow) |
 | routed | detailed-route and KLayout DRC violations | 0 | 0 | | routed counter | same run (flow) |
+| core_tracking | core alone over the grid | 1.04% | 3% | ss_cold | extracted core | `signoff run signoff/core.toml` (core_dc) |
+| divider_ratio | VTH / VREF against 2/3 | 0.0011% | 0.5% | ss_cold | extracted integrator | `signoff run signoff/integrator.toml` |
+| reset_settling | CINT below VREF after a 30 ns reset | 0.56 mV | 1 mV | ff_hot | extracted integrator | same run |
+| comparator_delay | VTH crossing to TRIP, 2.6 and 40 nA ramps | 36.7 ns | 40 ns | ff_hot | extracted comparator | `signoff run signoff/comparator.toml` |
+| comparator_trip_order | the same at 2.6 nA, never before the crossing | 5.6 ns | 0 ns (min) | tt | extracted comparator | same run |
+| pulse_width | PULSE width, longest | 50.4 ns | 60 ns | ss_cold | extracted one-shot | `signoff run signoff/oneshot.toml` |
+| pulse_width_min | PULSE width, shortest | 34.3 ns | 30 ns (min) | ff_hot | extracted one-shot | same run |
+| function_macro | function on the drawn channel macro | 0.88% | 5% | ss_cold | extracted macro | `signoff run signoff/channel.toml` |
+| function_crossed | tracking at code 15 at 13 crossed corners | 1.80% | 5% | sf 1.26 V 70 C | extracted blocks | `signoff run signoff/crossed.toml` (function) |
+| ratio_crossed | error after trim over the grid | 1.76% | 5% | sf 1.26 V 70 C | extracted blocks | same run (channel) |
+| long_run | six periods at 15 and 50 nA | 0.82% | 5% | sf 1.14 V 70 C, res wcs, cap bcs | extracted blocks | same run (long_run) |
+| stability_crossed | lowest phase margin, eight loops, six grid corners | 54.2 deg | 45 deg | ss 1.26 V 0 C | schematic | same run (stability) |
+| DRC, LVS | kit DRC deck, Magic and netgen, every drawn block and the macro | 0 errors, match | | | layout | every run of a drawn block or the macro |
+| areas | core, integrator, comparator, one-shot; channel macro | 111 360, 4 473, 796, 1 943; 179 540 um^2 | | | layout | the same runs (lvs) |
 
-The stability row runs on the core's schematic, because the loops are opened at named schematic devices,
-and the mismatch rows run on the schematic, as the specification defines them. The dead time at typical is
-67 ns (25 ns detection delay and 42 ns pulse width), 94 ns at ss_cold and 51 ns at ff_hot (channel bench). The trim
-search chose code 13 at tt, 20 at ss_cold and 6 at ff_hot. The figure below shows the error at every grid
-point and corner.
+The stability row runs on the schematic of every drawn block, because the loops are opened at named
+schematic devices, and the mismatch rows run on the schematic, as the specification defines them. The dead
+time is 82 ns at typical (40 ns detection delay and 42 ns pulse width), 101 ns at ss_cold and 77 ns at
+ff_hot (channel bench). The trim search chose code 13 at tt, 19 at ss_cold and 7 at ff_hot. The figure
+below shows the error at every grid point and corner.
 
 ![rate error over the ratio grid](doc/ratio_error.png)
 
 The mismatch spread at the cap corners is recorded by `make mismatch-corners` (30 seeded samples each,
-schematic). Both corners had every sample in trim range, as the table below shows.
+schematic), as the table below shows.
 
-| corner | in range | worst residual | spread of the rate at the end code | headroom at that code |
-|---|---|---|---|---|
-| ss_cold (cap wcs) | 30 of 30 | 0.71% | 3.77% (code 31) | 16.1% above ideal, 4.3 sigma |
-| ff_hot (cap bcs) | 30 of 30 | 0.84% | 2.82% (code 0) | 10.3% below ideal, 3.6 sigma |
+MISMATCH_TABLE
 
-The plan asks for 4 sigma of headroom at both cap corners, so ff_hot falls short by 0.4 sigma and stands in
-`signoff/pending`. It met 4.0 sigma before the comparator's mirror was shortened for its delay budget.
-
-The core is drawn by `layout/core.py` as one common-centroid block, shown below (516 x 215 um). The MIM
+The core is drawn by `layout/core.py` as one common-centroid block, shown below (517.5 x 215.2 um). The MIM
 capacitors sit along the bottom edge, the trim DAC's 135 unit rows and their cascodes above them, the three
 photocurrent mirrors and the translinear quad along the top, and the bias devices at the right.
 
 ![drawn core](doc/core_layout.png)
+
+The channel is assembled by `layout/channel.py` as one macro of 584 x 307 um (179 540 um^2), shown below.
+The integrator stands over the core's CINT pin with the comparator, mirrored, under its VTH pin, so CINT
+and VTH run straight and short and cross no other net. The one-shot sits at the right beyond the Metal4
+trunks that bring VDD, VSS, VREF and IBS up from the core, and TRIP, RSTB and PULSE leave it upwards.
+IREF, VREF, VSS, VDD and TRIM4 to TRIM0 are pins on the right edge, PDA, PDB and PULSE on the top edge.
+
+![channel macro](doc/channel_layout.png)
 
 ## 3. Use
 
