@@ -318,7 +318,10 @@ the review of the landed channel and of the plan for the drawn channel.
        followers on IB and SUM are smaller.
      - rows ratio and core_tracking at every corner; ratio_crossed and
        ``make crossed-benches``; ``make review-loop``
-     - RESULT_P1
+     - Core alone 0.28% at ff_hot (1.81% before), 0.76% tt, 1.04% ss_cold;
+       grid 1.34% tt, 1.50% ss_cold, 1.44% ff_hot (2.15% at ff_hot
+       before). The 1.5% aim holds at the locked corners and misses at five
+       crossings, worst 1.76% at sf 1.26 V 70 C (section 2), listed.
    * - P2
      - Trim headroom at ff_hot with cap bcs is 3.6 sigma against 4, and a
        copy of Iref with 0.5% spread (four channels) would widen the need.
@@ -327,11 +330,12 @@ the review of the landed channel and of the plan for the drawn channel.
        Iref, code 12 still nominal, 135 units.
      - ``make mismatch-corners`` (30 seeded samples at ss_cold and ff_hot,
        schematic); rows trim_range and trim_residual
-     - ss_cold 30 of 30 in range, residual 0.80% worst, 19.2% above ideal
-       at code 31 against a 4.72% spread (4.06 sigma, 4.04 with a 0.5%
-       copy spread); ff_hot 30 of 30, residual 0.88%, 12.7% below ideal at
-       code 0 against 2.46% (5.2 sigma, 5.05). The ss_cold spread was
-       3.77% before the cascodes and the new DAC.
+     - With the earlier comparator: ss_cold 4.06 sigma (4.04 with a 0.5%
+       copy spread), ff_hot 5.2 sigma. With the comparator resized for P3:
+       ss_cold 30 of 30 in range, residual 0.77%, 19.3% above ideal at
+       code 31 against a 6.25% spread (3.1 sigma); ff_hot 30 of 30,
+       residual 0.94%, 12.7% below at code 0 against 3.66% (3.4 sigma).
+       Short of 4 sigma, listed (design failure 33).
    * - P3
      - Comparator delay 45.8 ns at 40 nA and ss_cold against its 40 ns
        budget.

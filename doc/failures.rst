@@ -555,3 +555,24 @@ Fix
    netlist of their small blocks; the channel configurations name the merged
    netlists. The macro's configuration takes the path from a variable that
    its make rule empties (``-D extracted=``).
+
+33. Trim headroom lost to the comparator's offset
+-------------------------------------------------
+
+Failure
+   After the comparator was resized for its delay budget, ``make
+   mismatch-corners`` gave 3.1 sigma of trim headroom at ss_cold and 3.4
+   sigma at ff_hot, against 4.0 and 5.1 sigma with the earlier comparator and
+   the same core and DAC.
+
+Cause
+   The rate spread at the end codes grew from 4.7% to 6.3% at ss_cold and
+   from 2.5% to 3.7% at ff_hot. The comparator's offset moves the threshold
+   that sets the integrated swing, and its new mirror load and pull-up are
+   0.175 um long, so their threshold mismatch is large.
+
+Fix
+   None yet. Every sample stays in range and the residual row is met, and
+   the shortfall is listed in ``signoff/pending``. A longer load pair lowers
+   the offset but adds capacitance on OUTA, which the delay budget cannot
+   spare without another change to the comparator.

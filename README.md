@@ -96,7 +96,15 @@ below shows the error at every grid point and corner.
 The mismatch spread at the cap corners is recorded by `make mismatch-corners` (30 seeded samples each,
 schematic), as the table below shows.
 
-MISMATCH_TABLE
+| corner | in range | worst residual | spread of the rate at the end code | headroom at that code |
+|---|---|---|---|---|
+| ss_cold (cap wcs) | 30 of 30 | 0.77% | 6.25% (code 31) | 19.3% above ideal, 3.1 sigma |
+| ff_hot (cap bcs) | 30 of 30 | 0.94% | 3.66% (code 0) | 12.7% below ideal, 3.4 sigma |
+
+The plan asks for 4 sigma at both cap corners with room for a 0.5% spread of a shared reference copy. The
+DAC of 46 fixed and 58 reference units gave 4.0 and 5.1 sigma with the earlier comparator, but the
+comparator resized for its delay budget has short load devices whose offset widens the spread, so both
+corners fall short and stand in `signoff/pending`.
 
 The core is drawn by `layout/core.py` as one common-centroid block, shown below (517.5 x 215.2 um). The MIM
 capacitors sit along the bottom edge, the trim DAC's 135 unit rows and their cascodes above them, the three
