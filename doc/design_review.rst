@@ -407,12 +407,12 @@ the tracking error at code 15 (``function``), the trimmed error over the
 eight-point grid with the code chosen (``channel``), the lowest phase margin of
 the eight loops (``stability``) and the core's own tracking (``core_dc``).
 Limits are 5%, 5%, 45 degrees and 3%. The function figures come from the
-sign-off run of ``signoff/crossed.toml``, the others from ``make
-crossed-benches``, both on the extracted core except stability, which runs on
-the core's schematic. After the comparator and one-shot were resized, the
-function and channel columns were run again (the sign-off run and ``signoff
-sim signoff/crossed.toml channel`` at every crossing). Stability and core_dc
-involve neither block and were not rerun.
+sign-off run of ``signoff/crossed.toml``, the channel figures from ``signoff
+sim signoff/crossed.toml channel`` at every crossing with the final blocks,
+and stability and core_dc from ``signoff sim signoff/crossed.toml stability
+core_dc`` after the core's last change. Every channel figure is on the
+extracted blocks, core_dc on the extracted core, and stability on every
+block's schematic.
 
 .. list-table::
    :header-rows: 1
@@ -424,70 +424,70 @@ involve neither block and were not rerun.
      - stability
      - core_dc
    * - ss, 1.26 V, 0 C
-     - 1.14%
-     - 1.52% (13)
-     - 53.9 deg
-     - 0.99%
+     - 0.84%
+     - 1.66% (13)
+     - 54.2 deg
+     - 1.04%
    * - ff, 1.14 V, 70 C
-     - 1.42%
-     - 2.32% (13)
-     - 67.9 deg
-     - 1.81%
+     - 0.50%
+     - 1.09% (13)
+     - 65.4 deg
+     - 0.28%
    * - sf, 1.14 V, 0 C
-     - 1.14%
-     - 1.28% (13)
-     - 56.0 deg
-     - 0.86%
+     - 0.76%
+     - 1.44% (13)
+     - 55.6 deg
+     - 1.02%
    * - sf, 1.26 V, 0 C
-     - 1.12%
-     - 1.27% (13)
-     - 56.0 deg
-     - 0.87%
+     - 0.75%
+     - 1.42% (13)
+     - 55.6 deg
+     - 1.02%
    * - sf, 1.14 V, 70 C
-     - 1.88%
-     - 2.60% (13)
-     - 61.8 deg
-     - 1.68%
-   * - sf, 1.26 V, 70 C
-     - 1.94%
-     - 2.20% (12)
-     - 61.8 deg
      - 1.69%
-   * - fs, 1.14 V, 0 C
-     - 1.06%
      - 1.59% (13)
-     - 60.2 deg
-     - 0.85%
-   * - fs, 1.26 V, 0 C
-     - 1.00%
-     - 1.10% (13)
-     - 60.2 deg
-     - 0.86%
-   * - fs, 1.14 V, 70 C
-     - 1.15%
-     - 2.07% (13)
-     - 65.8 deg
-     - 1.15%
-   * - fs, 1.26 V, 70 C
-     - 1.07%
-     - 1.96% (13)
-     - 65.8 deg
-     - 1.15%
-   * - ff, 1.26 V, 70 C, res and cap wcs
+     - 61.5 deg
      - 1.58%
-     - 2.02% (19)
-     - 69.8 deg
-     - 1.81%
+   * - sf, 1.26 V, 70 C
+     - 1.80%
+     - 1.76% (13)
+     - 61.5 deg
+     - 1.62%
+   * - fs, 1.14 V, 0 C
+     - 0.73%
+     - 1.58% (13)
+     - 59.8 deg
+     - 1.00%
+   * - fs, 1.26 V, 0 C
+     - 0.68%
+     - 1.30% (13)
+     - 59.8 deg
+     - 1.00%
+   * - fs, 1.14 V, 70 C
+     - 0.71%
+     - 1.43% (13)
+     - 65.6 deg
+     - 0.32%
+   * - fs, 1.26 V, 70 C
+     - 0.64%
+     - 0.94% (13)
+     - 65.6 deg
+     - 0.31%
+   * - ff, 1.26 V, 70 C, res and cap wcs
+     - 0.54%
+     - 0.67% (19)
+     - 66.8 deg
+     - 0.28%
    * - ss, 1.14 V, 0 C, res and cap bcs
-     - 1.18%
-     - 1.06% (7)
-     - 51.1 deg
-     - 0.99%
+     - 0.87%
+     - 1.11% (8)
+     - 51.5 deg
+     - 1.04%
    * - sf, 1.14 V, 70 C, res wcs, cap bcs
-     - 1.91%
-     - 1.96% (6)
-     - 59.3 deg
-     - 1.68%
+     - 1.72%
+     - 1.54% (7)
+     - 59.0 deg
+     - 1.58%
 
 Three kinds of case failed on the way, and each is kept as a row of
 ``signoff/crossed.toml``:
