@@ -13,13 +13,11 @@ TEXT_LAYERS = [spec for name, spec in LAYER.items() if name.endswith(".text")]
 # The core sits at the origin with its pins on the right edge (Metal3 lanes)
 # and on the top edge (PDA, PDB, CINT on Metal2). The integrator stands over
 # the core's CINT pin with the comparator under its VTH pin, so that CINT and
-# VTH run straight and short. The one-shot sits to the left of the integrator,
-# across the routing channel from both, and its TRIP, RSTB and PULSE leave
-# upwards, away from CINT and VTH. The supplies, VREF and IBS climb the right
-# edge on Metal4 trunks.
+# VTH run straight and short. The supplies, VREF and IBS climb Metal4 trunks
+# beside the core's right edge, and the one-shot sits beyond them, its TRIP,
+# RSTB and PULSE leaving upwards, away from CINT and VTH.
 
-CHANNEL = 6.0        # core top to the routing channel's first track
-ROW_GAP = 4.0        # between neighbouring blocks in the upper row
+CHANNEL = 6.0        # core top to the comparator, comparator to the integrator
 EDGE = 2.0           # macro outline beyond the outermost shape
 TRUNK_PITCH = 1.6    # Metal4 trunks on the right edge
 
@@ -198,7 +196,6 @@ def draw_cint(core, integrator):
     path("Metal2", [(x, pin.top - 0.5), (x, turn)])
     via(x, turn, 2, 3)
     path("Metal3", [(x, turn), (x, into.bottom + 1.0)])
-    return x, turn
 
 
 def draw_oneshot_supplies(oneshot, trunk_x):
