@@ -219,7 +219,6 @@ def strip_via(x, y, upper):
     via(x, y, 1, upper)
 
 
-
 def tie_dummies(dummies, centre, bar):
     """Each dummy's outer strip and gate bar onto a supply bar on Metal3."""
     for dummy in dummies:
