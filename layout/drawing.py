@@ -134,7 +134,7 @@ class Finger:
             contacts = [at]
         elif end - start < 0.3:
             # short gate: a wider landing, kept 0.1 off the active
-            centre = (start + end) / 2
+            centre = snap((start + end) / 2)
             box("GatPoly", centre - 0.15, edge + sign * 0.10, centre + 0.15, edge + sign * 0.57)
             box("GatPoly", start, edge, end, edge + sign * 0.10)
             contacts = [centre]
