@@ -152,8 +152,8 @@ figure and the reason it was accepted for now.
    * - comparator
      - supply ripple referred to the input
      - 2 mV p-p
-     - 0.35 to 0.38 mV p-p at TRIP on the extraction (small-signal, at the
-       trip point)
+     - 0.35 to 0.38 mV p-p at TRIP on the extraction (small-signal runs at the
+       trip point, not a committed testbench)
      - met; the channel's ripple row is 0.078% at ss_cold
    * - comparator
      - power
