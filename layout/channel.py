@@ -97,10 +97,12 @@ class Block:
         x, y = self.anchor(net)
         upright = shape.height() >= shape.width()
         steps = int(max(shape.height(), shape.width()) / 0.1)
+        own = self.region(layer)
+        others = [self.region(other) for other in layers]
         for step in sorted(range(-steps, steps + 1), key=abs):
             point = (x, snap(y + 0.1 * step)) if upright else (snap(x + 0.1 * step), y)
-            covered = (self.window(*point, WIRE / 2) - self.region(layer)).is_empty()
-            clear = all(self.region(other).interacting(self.window(*point, 0.7)).is_empty() for other in layers)
+            covered = (self.window(*point, WIRE / 2) - own).is_empty()
+            clear = all(metal.interacting(self.window(*point, 0.7)).is_empty() for metal in others)
             if covered and clear:
                 return point
         raise ValueError(f"{self.cell.name}: no point of {net} has {', '.join(layers)} clear above it")
