@@ -18,9 +18,7 @@ SHOWN = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)]
 
 
 def main():
-    if not GDS.exists():
-        sys.exit(f"{GDS.relative_to(ROOT)} is missing: run make flow first")
-    save_picture(GDS, PNG, SHOWN, WIDTH, HEIGHT, 2.0)
+    save_picture(GDS, PNG, SHOWN, WIDTH, HEIGHT, 2.0, target="make flow")
 
 
 if __name__ == "__main__":

@@ -2,9 +2,6 @@
 # ------------------------------------------------------------------------------
 # plot_channel.py      Writes doc/channel_layout.png from the macro's GDS
 # ------------------------------------------------------------------------------
-import sys
-from pathlib import Path
-
 from plot_core import ROOT, SHOWN, save_picture
 
 GDS = ROOT / "build" / "layout" / "channel.gds"
@@ -13,8 +10,6 @@ WIDTH, HEIGHT = 1300, 720
 
 
 def main():
-    if not GDS.exists():
-        sys.exit(f"{GDS.relative_to(ROOT)} is missing: run make layout first")
     save_picture(GDS, PNG, SHOWN, WIDTH, HEIGHT, 4.0)
 
 

@@ -18,8 +18,11 @@ WIDTH, HEIGHT = 1400, 660
 SHOWN = [(31, 0), (1, 0), (14, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (36, 0), (126, 0)]
 
 
-def save_picture(gds, png, shown, width, height, margin):
-    """A PNG of a GDS with only the shown (layer, datatype) pairs visible."""
+def save_picture(gds, png, shown, width, height, margin, target="make layout"):
+    """A PNG of a GDS with only the shown (layer, datatype) pairs visible.
+    A missing GDS stops the script with the make target that builds it."""
+    if not gds.exists():
+        sys.exit(f"{gds.relative_to(ROOT)} is missing: run {target} first")
     view = lay.LayoutView()
     view.load_layout(str(gds), True)
     view.load_layer_props(str(STYLE))
@@ -35,8 +38,6 @@ def save_picture(gds, png, shown, width, height, margin):
 
 
 def main():
-    if not GDS.exists():
-        sys.exit(f"{GDS.relative_to(ROOT)} is missing: run make layout first")
     save_picture(GDS, PNG, SHOWN, WIDTH, HEIGHT, 4.0)
 
 
