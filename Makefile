@@ -8,7 +8,7 @@ CONFIGS    := onaratiopulse crossed core integrator comparator oneshot channel
 export PYTHONPATH := $(CURDIR)
 
 .PHONY: setup run test pytest signoff pending $(CONFIGS:%=signoff-%) layout layout-plot extract leaves flow flow-plot mismatch-corners \
-        crossed-benches mismatch-tt datasheet-runs model-records datasheet-plots characteristics counter cosim review-r1 \
+        crossed-benches mismatch-tt trimmed-drift datasheet-runs model-records datasheet-plots characteristics counter cosim review-r1 \
         review-r2 review-r3 review-loop pin-levels review-budgets clean
 
 # ------------------------------------------------------------------------------
@@ -101,14 +101,30 @@ pending:
 	@cat signoff/pending
 
 # ------------------------------------------------------------------------------
-# records too long for CI: 30 seeded mismatch samples at both cap corners
+# records too long for CI: 30 seeded mismatch samples at both cap corners, with
+# the headroom of the trim span
 # ------------------------------------------------------------------------------
 mismatch-corners: setup extract
-	$(SIGNOFF) sim signoff/onaratiopulse.toml mismatch --corner ss_cold --samples 30 --out build/mismatch_ss_cold
-	$(SIGNOFF) sim signoff/onaratiopulse.toml mismatch --corner ff_hot --samples 30 --out build/mismatch_ff_hot
+	@status=0; \
+	for corner in ss_cold ff_hot; do \
+	    $(SIGNOFF) sim signoff/onaratiopulse.toml mismatch --corner $$corner --samples 30 -j 8 \
+	        --out build/mismatch_$$corner || status=1; \
+	    $(PYTHON) -m onaratiopulse.trimspan build/mismatch_$$corner $$corner 30 || status=1; \
+	done; \
+	exit $$status
 
 mismatch-tt: setup extract
 	$(SIGNOFF) sim signoff/onaratiopulse.toml mismatch --corner tt --samples 30 -j 8 --out build/mismatch_tt
+
+# 30 seeded samples at typical, each trimmed at 27 C and run at 0 and 70 C on
+# the schematic. The summary runs even when a sample fails, and either failure
+# fails the target.
+trimmed-drift: setup extract
+	@status=0; \
+	$(SIGNOFF) sim signoff/onaratiopulse.toml trimmed_drift --corner tt --samples 30 -j 3 \
+	    --out build/trimmed_drift || status=1; \
+	$(PYTHON) -m onaratiopulse.driftsummary build/trimmed_drift 30 || status=1; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # datasheet: bench runs at the three corners, model records and curves

@@ -14,6 +14,8 @@ SWEEP_STEP = 0.5e-9        # A, divides every step of the table
 TABLE_RATIO = 12           # table points beyond this ratio either way are not needed
 MID = 0.75                 # V, middle of the CINT ramp
 AC_FREQUENCY = 1e3
+# The comparator's input settles within 0.5 us of a reset at every corner.
+SETTLE_WINDOW = 1e-6
 SWING = (0.05, 0.25, 0.5, 0.75, 0.95)
 NOISE_IB = (2e-9, 100e-9)
 CORE_TB = spicerun.ROOT / "benches" / "core_tb.spice"
@@ -149,11 +151,12 @@ CCORE    xdut.cint vss  {ccore:.6g}
 RCORE    xdut.cint mid  {rcore:.6g}
 VMID     mid       vss  {MID}
 .ic v(xdut.cint)={conditions['vref']}
+{channelsim.START}
 {body}
 """
 
 
-def dead_times(currents, charge):
+def dead_times(currents, charge, capacitance):
     (spicerun.run_folder() / "channel_detached.spice").write_text(detached_channel())
     body = f"""
 .control
@@ -187,10 +190,12 @@ wrdata {record}.vth v(xdut.vth)
         times, pulse = pulserate.read_record(folder / f"{record}.pulse")
         cint = pulserate.read_record(folder / f"{record}.cint")[1]
         vth = pulserate.read_record(folder / f"{record}.vth")[1]
-        detection, width = pulserate.dead_time(times, cint, vth, pulse, spicerun.corner()["vdd"] / 2)
+        logic = spicerun.corner()["vdd"] / 2
+        detection, width = pulserate.dead_time(times, cint, vth, pulse, logic)
         rising = pulserate.rising_edges(times, pulse)
         whole = pulserate.rate(rising, 1, 0)
-        found.append((detection + width, 1 / whole))
+        step = pulserate.settling_step(times, cint, pulse, logic, -current / capacitance, SETTLE_WINDOW)
+        found.append((detection + width, 1 / whole, step * capacitance))
     return ccore, rcore, found
 
 
@@ -248,15 +253,19 @@ def main():
                                currents=currents, gain_table=table)
     print(f"q_pc = {1e12 * model.charge(partial):.5f}")
     drive = [model.output_current(partial, ratio * ib, ib, CODE) for ratio, ib in POINTS]
-    ccore, rcore, timing = dead_times(drive, model.charge(partial))
+    ccore, rcore, timing = dead_times(drive, model.charge(partial), c_cint)
     print(f"c_core_out_ff = {1e15 * ccore:.3f}")
     print(f"r_core_out_gohm = {1e-9 * rcore:.3f}")
-    for current, (td, period) in zip(drive, timing):
+    for current, (td, period, settling) in zip(drive, timing):
         key = f"{1e9 * current:.3g}na".replace(".", "p")
         print(f"td_{key}_ns = {1e9 * td:.2f}")
         print(f"td_period_{key}_ns = {1e9 * (period - model.charge(partial) / current):.2f}")
-    td0, qx = model.fit_dead_time(drive, [td for td, _ in timing])
+        print(f"q_settle_{key}_fc = {1e15 * settling:.3f}")
+    td0, qx = model.fit_dead_time(drive, [td for td, _, _ in timing])
+    q_settle = sum(settling for _, _, settling in timing) / len(timing)
     print(f"td0_ns = {1e9 * td0:.3f}")
+    print(f"q_settle_fc = {1e15 * q_settle:.4f}")
+    qx += q_settle
     print(f"qx_fc = {1e15 * qx:.4f}")
 
     noise = core_noise()

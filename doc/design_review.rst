@@ -12,13 +12,14 @@ The plan was reviewed before design work by reviewers who worked failing cases
 by hand against the specification. Later reviews added the cases below R9:
 S, D and V from the first cut, F from the review of the first cut, L from the
 review of the plan for layout, model and logic, P and Q from the review of the
-landed channel and of the plan for drawing it. The table gives each finding's
+landed channel and of the plan for drawing it, W from the sign-off run of the
+drawn channel, and O from the review of the plan for the comparator's offset.
+The table gives each finding's
 failing case, its severity, the fix or the reason for none, the test or run
 that covers it and its result. Unless a row says otherwise, results come from
 one ``make test`` run on a clean clone (the sign-off runs of every
 configuration in ``signoff/``), with every block simulated from its drawn
-layout, extracted with capacitance only. Rows P1 to P4 and Q2 to Q5 come from
-the review of the landed channel and of the plan for the drawn channel.
+layout, extracted with capacitance only.
 
 .. list-table::
    :header-rows: 1
@@ -396,6 +397,80 @@ the review of the landed channel and of the plan for the drawn channel.
        ``test_schematic_replaces_every_drawn_leaf``
      - trim_range 30 of 30, trim_residual 0.90% and stability 56.6 deg,
        each with every block's schematic
+
+   * - W1
+     - The comparator's input offset is 9.2 mV sigma at every corner (DC
+       sweep on its schematic, 30 seeded samples), 3.1% of the channel's
+       gain and the largest term of its spread: trim headroom 3.1 sigma at
+       ss_cold and 3.4 sigma at ff_hot.
+     - high
+     - Comparator resized: input pair 48 um^2 a device, load pair 0.4u/2u in
+       strong inversion drawn between dummies, tail 1.5 uA, short pull-up
+       with a sink whose length tracks it (design failures 33 to 35).
+     - rows comparator_offset and comparator_offset_drift of
+       ``signoff/comparator.toml``; ``make mismatch-corners``
+     - offset sigma 1.25 to 1.31 mV over corners on the extraction (1.29 to
+       1.33 mV on the schematic); trim headroom 5.2 sigma at ss_cold and 5.6
+       sigma at ff_hot (RESULTS_MISMATCH)
+   * - W2
+     - A seeded sample at tt (the sixth), trimmed to code 14 at 27 C, could
+       not be simulated at 0 C.
+     - medium
+     - The channel decks start with gmin stepping (design failure 36), which
+       solves every draw; the circuit is unchanged.
+     - ``make trimmed-drift`` (30 seeded samples at tt, trimmed at 27 C, run
+       at 0 and 70 C, schematic)
+     - RESULTS_DRIFT
+   * - W3
+     - Off the grid, sf at 1.14 V and 70 C tilts at low ratios: +1.69% at
+       3 nA / 12 nA.
+     - low
+     - None: inside the 5% limit; it stays in the listed 1.5% aim.
+     - ``signoff/crossed.toml``; entry grid_within_1p5_pct of
+       ``signoff/pending``
+     - RESULTS_CROSSED
+   * - O1
+     - A DAC of 56 fixed and 70 reference units (1.43% step) gives code 31 at
+       1.243 Iref, 10.9% above the ss_cold trim point, against 15.3% for
+       4 sigma.
+     - high
+     - The DAC keeps its 1.72% step (46 fixed and 58 reference units); it is
+       re-centred only if the measured spread asks for it, and it did not.
+     - ``make mismatch-corners``
+     - code 31 at 20.6% above the ideal rate at ss_cold, code 0 at 10.9%
+       below at ff_hot (RESULTS_MISMATCH)
+   * - O2
+     - A residual aim of 0.8% needs a step of at most 1.33%, whose span is
+       short of the 50% that 4 sigma at both cap corners needs.
+     - medium
+     - No aim below the 1% row; a finer step waits for a smaller spread from
+       the core.
+     - row trim_residual; ``make mismatch-corners``
+     - RESULTS_RESIDUAL
+   * - O3
+     - The 8 um^2 input pair alone gives 1.95 mV of offset sigma, over the
+       1.5 mV budget.
+     - medium
+     - 48 um^2 a device (0.8 mV). Its gate adds 162 fF to CINT at tt, which
+       the MIM gives up (design failure 35).
+     - row comparator_offset
+     - see W1
+   * - O4
+     - A long load pair adds a mirror pole and output resistance on OUTA;
+       the 40 ns delay would not hold.
+     - medium
+     - Tail 1.5 uA, load only 0.4 um wide, pull-up short (design failure 34);
+       channel power within 4 uW at 100 nA.
+     - rows comparator_delay, comparator_trip_order and power
+     - RESULTS_DELAY
+   * - O5
+     - A sigma at each corner does not bound one sample's drift from its
+       27 C trim, and the temperature row runs without mismatch.
+     - medium
+     - Row comparator_offset_drift, and the trimmed-drift target for the
+       whole channel.
+     - row comparator_offset_drift; ``make trimmed-drift``
+     - RESULTS_OFFSET_DRIFT
 
 2. Crossed corners
 ------------------

@@ -572,7 +572,72 @@ Cause
    0.175 um long, so their threshold mismatch is large.
 
 Fix
-   None yet. Every sample stays in range and the residual row is met, and
-   the shortfall is listed in ``signoff/pending``. A longer load pair lowers
-   the offset but adds capacitance on OUTA, which the delay budget cannot
-   spare without another change to the comparator.
+   The comparator was resized for an offset sigma of at most 1.5 mV at every
+   corner: input pair 48 um^2 a device, load pair 0.4u/2u in strong
+   inversion and drawn between dummies, tail 1.5 uA (design failures 34 and
+   35). The figures after the fix are in the design review (W1).
+
+34. Slow comparator with a long mirror load
+-------------------------------------------
+
+Failure
+   The first comparator with a long load pair (1.2u/2u) and a pull-up drawn
+   as a copy of it had an offset sigma of 1.22 mV but took 83 ns at 40 nA and
+   240 ns at 2.6 nA, against 40 ns. Raising the tail to 2 uA gained only 8 ns.
+
+Cause
+   OUTA lags the input by about its resistance times its capacitance, and a
+   long load raises both: the load's output resistance grows with its
+   length, and the copied pull-up put 2.4 um^2 of gate on OUTA. The slowest
+   ramp crosses 62 uV in 40 ns, so the lag cannot be hidden by biasing the
+   switching point early without TRIP rising before the crossing there.
+
+Fix
+   The pull-up is a short 0.6u/0.175u device again, which keeps OUTA light,
+   and the load is 0.4u wide, so its drains are small. A short pull-up
+   follows the long load poorly over process and temperature. The sink is
+   short too, and its length (0.52 um) was chosen so that its drift cancels
+   the pull-up's: the switching point then stays within 0.05 mV of the
+   crossing at tt from 0 to 70 C and at both corners. Delay 28 to 33 ns at
+   40 nA, schematic.
+
+35. Comparator input capacitance on CINT
+----------------------------------------
+
+Failure
+   With the 48 um^2 input pair the channel's rate at code 12 fell by about 9%
+   at tt.
+
+Cause
+   The pair's gate in weak inversion holds a charge of about (n - 1) / n of
+   its oxide capacitance that the tail, a source follower, does not
+   bootstrap. Over the 0.9 to 0.6 V ramp the comparator's input takes
+   162 fF at tt, 238 fF at ss_cold and 110 fF at ff_hot, against 15 fF with
+   the earlier 8 um^2 pair.
+
+Fix
+   The MIM is 1.484 pF (31.4 um square) instead of 1.630 pF, which puts code
+   12 back on F0 at tt (20.03 kHz, schematic). The corner spread of the gate
+   capacitance widens the cap corners' gain spread by about 4% at ss_cold and
+   3% at ff_hot, which the trim span covers (``make mismatch-corners``).
+
+36. Operating point lost for a seeded draw at 0 C
+-------------------------------------------------
+
+Failure
+   A seeded mismatch sample at tt, trimmed to code 14 at 27 C, could not be
+   simulated at 0 C. Gmin stepping, source stepping and the transient
+   operating point all failed ('trouble with dparea-instance d.xpda.d1').
+   Seed 19 failed the same way at 70 C and code 12.
+
+Cause
+   Plain Newton never converges on the channel deck from its all-zero start,
+   and after that failed pass every fallback ends in NaN for some draws. The
+   photodiode is only the device named last: the one-shot alone fails the
+   same way. Gmin stepping converges when it runs first.
+
+Fix
+   The channel decks start with gmin stepping (``.option noopiter``). The
+   operating point found is the same, and the channel bench at tt repeats its
+   figures. 1080 operating points (seeds 1 to 30, 0, 27 and 70 C, 12 codes)
+   failed twice before and never after.

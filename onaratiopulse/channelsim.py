@@ -38,6 +38,13 @@ def stop_time(ratio, code, margin=0.8):
 
 PROBES = ("cint", "vth")
 
+# The operating point starts with gmin stepping and skips plain Newton, which
+# never converged from the all-zero guess on this deck. After its failed pass,
+# gmin stepping, source stepping and the transient op all ended in NaN for a
+# mismatch draw at 0 C (seed 6, code 14) that gmin stepping alone solves. Only
+# the search changes, not the operating point it finds.
+START = ".option noopiter"
+
 
 def channel_deck(ratio, ib, code, record, temp=None):
     conditions = spicerun.corner()
@@ -52,6 +59,7 @@ VREFSRC  vref_src  0  {{vref}}
 XDUT     vdd vss vref iref pda pdb trim4 trim3 trim2 trim1 trim0 pulse channel
 CPULSE   pulse   vss  50f
 .ic v(xdut.cint)={conditions['vref']}
+{START}
 .control
 {temperature}
 tran 100n {stop_time(ratio, code):.6g} 0 {MAX_STEP:.3g}

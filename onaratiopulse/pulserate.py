@@ -9,6 +9,7 @@ threshold crossings of that waveform, interpolated between points, and a rate
 is a whole number of periods divided by the time they span.
 """
 
+import bisect
 import math
 from pathlib import Path
 
@@ -206,3 +207,28 @@ def dead_time(times, cint, vth, pulse, logic_threshold):
     detection = nearest_delays(ramp_ends, pulse_rises)
     width = delays(pulse_rises, pulse_falls)
     return sum(detection) / len(detection), sum(width) / len(width)
+
+
+def interpolate(times, values, time):
+    """The value of a record at one time, linear between points."""
+    index = bisect.bisect_left(times, time)
+    if index == 0 or index >= len(times):
+        raise RecordError(f"{time:.6g} s lies outside the record")
+    share = (time - times[index - 1]) / (times[index] - times[index - 1])
+    return values[index - 1] + share * (values[index] - values[index - 1])
+
+
+def settling_step(times, cint, pulse, logic_threshold, slope, window):
+    """Mean change of CINT over a window after each reset, beyond the ramp.
+
+    The window starts where PULSE falls through the logic threshold, which
+    ends the reset, and slope is the ramp's own dV/dt. The result is negative
+    where CINT falls faster than the ramp, as when a load on CINT settles
+    after the reset and takes charge from it.
+    """
+    _, ends = crossings(times, pulse, logic_threshold)
+    steps = [interpolate(times, cint, end + window) - interpolate(times, cint, end) - slope * window
+             for end in ends if end + window < times[-1]]
+    if not steps:
+        raise RecordError(f"no reset is followed by {window:.3g} s of record")
+    return sum(steps) / len(steps)

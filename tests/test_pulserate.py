@@ -271,3 +271,43 @@ def test_settled_periods_must_end_before_the_window():
 def test_period_deviation_of_edges_out_of_order_fails():
     with pytest.raises(pulserate.RecordError, match="order"):
         pulserate.period_deviation([0.0, 50e-6, 100e-6, 90e-6, 150e-6], settled=2)
+
+
+# ------------------------------------------------------------------------------
+# settling after the reset
+# ------------------------------------------------------------------------------
+def reset_record(extra_drop, slope=-1e3, period=20e-6, step=10e-9, periods=3):
+    """CINT ramps at slope, resets to 0.9 V while PULSE is high for 50 ns, and
+    drops a further extra_drop within 200 ns of each reset."""
+    points, high_points = round(period / step), round(50e-9 / step)
+    times, cint, pulse = [], [], []
+    for index in range(periods * points):
+        phase = index % points
+        after = max(phase - high_points, 0) * step
+        settle = extra_drop * min(after / 200e-9, 1.0)
+        times.append(index * step)
+        cint.append(0.9 if phase < high_points else 0.9 + slope * after + settle)
+        pulse.append(1.2 if phase < high_points else 0.0)
+    return times, cint, pulse
+
+
+def test_settling_step_known():
+    # PULSE crosses 0.6 V 5 ns before the ramp starts
+    times, cint, pulse = reset_record(-6e-3)
+    step = pulserate.settling_step(times, cint, pulse, 0.6, -1e3, 1e-6)
+    assert step == pytest.approx(-6e-3 + 5e-9 * 1e3, rel=1e-3)
+
+
+def test_settling_step_sign_and_ramp():
+    # A rise after the reset reads positive, and a slope given twice too steep
+    # shows up. PULSE falls 5 ns before the ramp starts, so 5 ns of ramp is
+    # missing from each window.
+    times, cint, pulse = reset_record(+3e-3)
+    assert pulserate.settling_step(times, cint, pulse, 0.6, -1e3, 1e-6) == pytest.approx(3e-3 + 5e-6, rel=1e-3)
+    assert pulserate.settling_step(times, cint, pulse, 0.6, -2e3, 1e-6) == pytest.approx(4e-3 + 5e-6, rel=1e-3)
+
+
+def test_settling_step_needs_a_reset():
+    times = [index * 1e-8 for index in range(100)]
+    with pytest.raises(pulserate.RecordError):
+        pulserate.settling_step(times, [0.9] * 100, [0.0] * 100, 0.6, -1e3, 1e-6)
