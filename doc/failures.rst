@@ -641,3 +641,42 @@ Fix
    operating point found is the same, and the channel bench at tt repeats its
    figures. 1080 operating points (seeds 1 to 30, 0, 27 and 70 C, 12 codes)
    failed twice before and never after.
+
+37. Reset settling with the larger input gate
+---------------------------------------------
+
+Failure
+   With the 48 um^2 input pair, row reset_settling read 1.007 mV at ss_cold
+   on the extracted integrator, against 1 mV.
+
+Cause
+   The comparator's input holds most capacitance near VREF, where its pair
+   is fully on, so the reset's time constant grew by about a fifth. A 3 um
+   switch settled in time but injected enough charge at ff_hot to read 0.80
+   mV there, and 1.28 mV on the schematic.
+
+Fix
+   The reset switch is 2.5 um wide, which balances the two: 0.14 to 0.61 mV
+   over the corners on the extraction, worst at ff_hot.
+
+38. Model slower than the channel after the comparator resize
+-------------------------------------------------------------
+
+Failure
+   Row model read 3.06% at ss_cold (2.16% at ratio 4, 3.06% at ratio 0.25),
+   against 2%, with C_CINT still measured exactly: a slow forced ramp on
+   CINT gave 1.885 pF against 1.882 pF from the small-signal points.
+
+Cause
+   After each reset CINT falls about 6 mV faster than the ramp within half a
+   microsecond, because the comparator's input settles after the switch
+   opens and takes 9 to 14 fC from CINT. The model counted the full swing.
+   The rest at ratio 0.25 is the pair's gate leakage, about 25 pA.
+
+Fix
+   The model bench measures that step in the detached channel's record at
+   both currents (CINT over 1 us after PULSE falls, less the ramp) and adds
+   the mean charge to qx. The reset level itself is not taken from the
+   record, so a reset that falls short of VREF still shows in the row.
+   Row model reads 0.96% at ss_cold (``signoff sim ... model``, extracted
+   blocks).
