@@ -38,7 +38,7 @@ IRAMP    cint      vss       {iramp}
 RRAMP    cint      vss       100G
 XCDRAIN  cint      vss       cparasitic c=15f
 XINT     cint vth vdd vref vss     integrator
-XMLOAD   vref rstb vref vref sg13_lv_pmos w=2.5u l=0.13u ng=1 m=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XMLOAD   vref rstb vref vref sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ------------------------------------------------------------------------------
 * Comparator and its load

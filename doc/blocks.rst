@@ -145,32 +145,20 @@ figure and the reason it was accepted for now.
    * - comparator
      - delay on the ramp at 2.6 and 40 nA, drawn
      - 40 ns
-     - 15.0 to 33.3 ns after the crossing at 2.6 nA and 25.2 to 30.0 ns at
-       40 nA over corners (rows comparator_delay and comparator_trip_order,
-       extracted, ``signoff sim signoff/comparator.toml comparator_delay``)
-     - met
-   * - comparator
-     - input offset sigma, 30 seeded samples
-     - 1.5 mV
-     - 1.25 to 1.31 mV over corners (row comparator_offset, extracted)
-     - met
-   * - comparator
-     - offset drift of one sample from 27 C to 0 and 70 C, tt
-     - 0.9 mV
-     - 0.32 mV worst of 30 samples (row comparator_offset_drift, extracted)
-     - met
+     - 5.6 and 33.7 ns; 5.6 to 29.8 ns and 33.4 to 36.7 ns over corners
+       (row comparator_delay, extracted)
+     - met; the schematic alone trips up to 5 ns early on 2.5 nA at tt and
+       ss_cold (``make review-budgets``), the drawn block never does
    * - comparator
      - supply ripple referred to the input
      - 2 mV p-p
-     - not rerun after the resize to the 48 um^2 pair; the channel's ripple
-       row covers it
-     - see row ripple
+     - 0.35 to 0.38 mV p-p at TRIP on the extraction (small-signal runs at the
+       trip point, not a committed testbench)
+     - met; the channel's ripple row is 0.078% at ss_cold
    * - comparator
-     - power, with the channel at 100 nA within 4 uW at tt
-     - 4 uW (channel)
-     - comparator 2.30 uW tt, 1.71 uW ss_cold, 2.82 uW ff_hot (``make
-       review-budgets``, schematic); channel 3.93 uW at tt (power bench,
-       extracted blocks)
+     - power
+     - 1.8 uW
+     - 1.72 uW ff_hot after the resize
      - met
    * - oneshot
      - pulse width

@@ -680,3 +680,26 @@ Fix
    record, so a reset that falls short of VREF still shows in the row.
    Row model reads 0.96% at ss_cold (``signoff sim ... model``, extracted
    blocks).
+
+39. Temperature drift of the comparator's input charge
+------------------------------------------------------
+
+Failure
+   ``make trimmed-drift`` gave every one of 30 seeded samples at tt a drift
+   of 1.6 to 2.9% from its 27 C trim, +0.9 to +1.9% at 0 C and -1.6 to -2.9%
+   at 70 C, against at most 0.64% with the 8 um^2 input pair.
+
+Cause
+   The charge that the comparator's input takes over the 0.9 to 0.6 V ramp
+   is 132 fF times the swing at 0 C, 151 fF at 27 C and 180 fF at 70 C
+   (forced ramp on the schematic at tt). The pair's threshold falls as it
+   warms, so more of the ramp sees the pair in inversion. Against 1.67 pF
+   that is +1.1% of rate at 0 C and -1.7% at 70 C, common to every sample.
+
+Fix
+   None yet. Every sample stays within the 3% temperature row, with 0.08%
+   to spare at worst, and the spread of the samples (0.30% sigma) puts a
+   4 sigma instance near 3.4%. The aim of a 4 sigma instance within the row
+   is listed in ``signoff/pending``. A smaller input gate would bring the
+   drift back but not the offset, so the pair's charge must be made to track
+   temperature, or be taken off CINT, in the next change to the comparator.

@@ -12,16 +12,15 @@ from drawing import GATE_LINE, WIRE, Canvas, Finger, microns, snap
 # Sizes in um as in the schematic. Every unit and finger is its own PCell.
 
 #           w       l
-UNIT      = (0.3,   8.0)       # XMNB0, XMNT
+SINK_UNIT = (0.3,   8.0)       # XMNB0, XMNT, XMNS
 BIAS_UNIT = (1.0,   4.0)       # XMPB0, XMPB1
-PAIR      = (8.0,   3.0)       # XM1A, XM1B, XM2A, XM2B
-LOAD      = (0.4,   2.0)       # XM3A, XM3B, XM4A, XM4B
-PULL_UP   = (0.6,   0.175)     # XMP5
-SINK      = (1.025, 0.52)      # XMNSA, XMNSB
+PAIR = (2.0, 2.0)              # each of the two fingers of XM1 and XM2
+LOAD = (0.3, 0.175)            # XM3, XM4
+PULL_UP = (0.38, 0.175)        # each of the two fingers of XMP5
 
-# nMOS units under one gate sheet on VBN: D the diode, T the tail
-UNIT_COUNTS = {"D": 1, "T": 15}
-UNIT_DRAIN = {"D": "VBN", "T": "TAIL"}
+# nMOS units under one gate sheet on VBN: D the diode, T the tail, S the sink
+SINK_COUNTS = {"D": 1, "T": 10, "S": 13}
+SINK_DRAIN = {"D": "VBN", "T": "TAIL", "S": "TRIP"}
 
 # pMOS units under one gate sheet on IBS: D the diode, B the 100 nA leg
 BIAS_ORDER = "BBBBBDBBBBB"
@@ -34,12 +33,6 @@ DUMMIES = 2                    # rows at each end of the nMOS unit column
 # dummies share A's drain strips, so every terminal of theirs is on DIOA.
 PAIR_GATES = ["DIOA", "INN", "INP", "INP", "INN", "DIOA"]
 PAIR_STRIPS = ["DIOA", "DIOA", "TAIL", "OUTA", "TAIL", "DIOA", "DIOA"]
-
-# Load pair: the same order, A is XM3 and B is XM4, so that OUTA is again one
-# strip. A dummy shares the DIOA drain strip of its A finger, so its gate and
-# outer strip go to DIOA as well. With its gate on VDD instead it would be an
-# off device between DIOA and itself, which LVS keeps and counts as extra.
-LOAD_STRIPS = ["DIOA", "DIOA", "VDD", "OUTA", "VDD", "DIOA", "DIOA"]
 
 # ==============================================================================
 # Drawing rules
@@ -74,8 +67,8 @@ def unit_order(counts):
 def unit_column(model, size, order, drains, x0, y0, straps, pitch, dummies, mirrored=False):
     """Units stacked under one gate sheet, sources to a tap on the outer side,
     drains to their straps on the inner side (right, or left when mirrored).
-    Returns the centre lines of the two gate bars and the drain joins of
-    every net."""
+    A drain net with no strap goes up to Metal2 on its own strip. Returns the
+    centre lines of the two gate bars and the drain joins of every net."""
     w, l = size
     unit_x = x0 if mirrored else x0 + 1.6
     inner, outer = (unit_x + 0.15, unit_x + l + 0.53) if mirrored else (unit_x + l + 0.53, unit_x + 0.15)
@@ -89,13 +82,17 @@ def unit_column(model, size, order, drains, x0, y0, straps, pitch, dummies, mirr
         position = index - dummies
         if 0 <= position < len(order):
             net = drains[order[position]]
-            strap = straps[net]
+            strap = straps.get(net)
             if mirrored:
                 # on Metal3, clear of the nMOS column's drain wires at the straps
                 box("Metal1", inner - 0.15, unit.middle - 0.15, inner + 0.15, unit.middle + 0.15)
                 via(inner, unit.middle, 1, 3)
                 horizontal("Metal3", strap - WIRE / 2, inner + WIRE / 2, unit.middle)
                 via(strap, unit.middle, 2, 3)
+            elif strap is None:
+                # up to a Metal2 strap over the drain strips
+                box("Metal1", inner - 0.15, unit.middle - 0.15, inner + 0.15, unit.middle + 0.15)
+                via(inner, unit.middle, 1, 2)
             else:
                 horizontal("Metal1", inner - 0.08, strap + WIRE / 2, unit.middle)
                 via(strap, unit.middle, 1, 2)
@@ -133,33 +130,26 @@ def unit_column(model, size, order, drains, x0, y0, straps, pitch, dummies, mirr
 
 
 # ==============================================================================
-# Interdigitated rows
+# Input pair
 # ==============================================================================
-def finger_row(model, size, x0, y0, count):
-    """Fingers in one diffusion, each sharing a strip with the next. Returns
-    the fingers and the x of every strip, left to right."""
-    pitch = size[1] + 0.38
-    fingers = [Finger(model, *size, x0 + i * pitch, y0) for i in range(count)]
-    return fingers, [fingers[0].left] + [finger.right for finger in fingers]
-
-
 def pair_row(x0, y0):
-    """The input pair, gates contacted below: the A gates on a bar just under
+    """One diffusion, gates contacted below: the A gates on a bar just under
     the row, the B gates further down. Returns the fingers, the x of every
     strip and the gate bars of every net."""
-    l = PAIR[1]
-    fingers, strips = finger_row("nmos", PAIR, x0, y0, len(PAIR_GATES))
+    w, l = PAIR
+    step = l + 0.38
+    fingers = [Finger("nmos", w, l, x0 + i * step, y0) for i in range(len(PAIR_GATES))]
+    strips = [fingers[0].left] + [finger.right for finger in fingers]
     near, far = y0 - GATE_LINE, y0 - GATE_LINE - 1.0
 
-    # gate contacts every 0.5 um along each gate
+    # gate contacts, three along each 2 um gate
     bars = {}
     for finger, net in zip(fingers, PAIR_GATES):
         start, end = finger.gate
+        centre = (start + end) / 2
         line = far if net == "INP" else near
         box("GatPoly", start, line - 0.15, end, y0)
-        count = int(l / 0.5) - 1
-        first = snap((start + end) / 2 - 0.25 * (count - 1))
-        contacts = [first + 0.5 * k for k in range(count)]
+        contacts = [centre - 0.5, centre, centre + 0.5]
         for x in contacts:
             box("Cont", x - 0.08, line - 0.08, x + 0.08, line + 0.08)
         bars.setdefault(net, []).append((contacts[0] - 0.15, contacts[-1] + 0.15, line))
@@ -177,22 +167,23 @@ def pair_row(x0, y0):
     return fingers, strips, bars
 
 
-def load_row(x0, y0):
-    """The mirror load: every gate on a DIOA bar below, the DIOA strips down
-    to it and the sources up to a VDD bar above. Returns the strips and the
-    two bar lines."""
-    fingers, strips = finger_row("pmos", LOAD, x0, y0, len(LOAD_STRIPS) - 1)
-    reach = (strips[0], strips[-1])
-    for finger in fingers:
-        dioa = finger.gate_contact("L", reach=reach, below=True)
-    vdd = fingers[0].top + GATE_LINE
-    horizontal("Metal1", strips[0] - WIRE / 2, strips[-1] + WIRE / 2, vdd)
-    for x, net in zip(strips, LOAD_STRIPS):
-        if net == "DIOA":
-            vertical("Metal1", x, dioa, y0 + 0.1, 0.16)
-        elif net == "VDD":
-            vertical("Metal1", x, fingers[0].top - 0.1, vdd, 0.16)
-    return strips, dioa, vdd
+# ==============================================================================
+# pMOS rows
+# ==============================================================================
+def load_row(size, x0, y0):
+    """Two fingers sharing their middle strip, and a dummy on each side in a
+    diffusion of its own with every terminal on its gate bar. Returns the two
+    fingers, the dummies and the three strip x."""
+    w, l = size
+    first = Finger("pmos", w, l, x0, y0)
+    second = Finger("pmos", w, l, x0 + l + 0.38, y0)
+    dummies = [Finger("pmos", w, l, x0 - (l + 0.68) - 0.3, y0),
+               Finger("pmos", w, l, second.x + l + 0.68 + 0.3, y0)]
+    for dummy in dummies:
+        line = short_gate_contact(dummy, reach=(dummy.left, dummy.right))
+        for strip in (dummy.left, dummy.right):
+            vertical("Metal1", strip, dummy.top, line, 0.16)
+    return first, second, dummies, (first.left, first.right, second.right)
 
 
 def short_gate_contact(finger, reach=(), below=False):
@@ -217,13 +208,10 @@ def short_gate_contact(finger, reach=(), below=False):
 # ==============================================================================
 # Floorplan
 # ==============================================================================
-# The pair lies at the bottom with OUTA in its middle strip. The load row's
-# middle strip and XMP5's gate sit straight above that strip, and OUTA runs up
-# one short vertical. XMP5's drain is just left of the line, with the sink's
-# shared drain strip above the n-well on the same x, which gives TRIP a second
-# short vertical. The nMOS unit column stands over the sink, the straps of
-# TAIL, VBN and IBS lie right of the line, and the pMOS bias column beyond
-# them shares the load's n-well.
+# The pair lies at the bottom with OUTA in its middle strip. XM4's drain and
+# XMP5's gates sit straight above that strip, and the nMOS unit column above
+# them has its drain strips on the same line, so that OUTA and TRIP each run
+# up one short vertical. The straps of the other nets lie right of the line.
 
 def strip_via(x, y, upper):
     """A Metal1 landing on a strip and the cuts up to Metal<upper>."""
@@ -231,14 +219,23 @@ def strip_via(x, y, upper):
     via(x, y, 1, upper)
 
 
+def tie_dummies(dummies, centre, bar):
+    """Each dummy's outer strip and gate bar onto a supply bar on Metal3."""
+    for dummy in dummies:
+        x = dummy.left if dummy.x < centre else dummy.right
+        line = dummy.top + GATE_LINE
+        via(x, line, 1, 2)
+        vertical("Metal2", x, min(bar, line) - WIRE / 2, max(bar, line) + WIRE / 2)
+        via(x, bar, 2, 3)
+
+
 def main():
     # input pair, OUTA in the middle
-    pair_x, pair_y = 1.5, 4.0
+    pair_x, pair_y = 3.0, 4.0
     fingers, strips, gate_bars = pair_row(pair_x, pair_y)
     outa = strips[PAIR_STRIPS.index("OUTA")]
-    pair_top = pair_y + PAIR[0]
-    top = pair_top - 0.19
-    tail_bar, dioa_bar = pair_top + 1.0, pair_top + 1.6
+    top = pair_y + PAIR[0] - 0.19
+    tail_bar, dioa_bar = pair_y + PAIR[0] + 1.0, pair_y + PAIR[0] + 1.6
     for x, net in zip(strips, PAIR_STRIPS):
         strip_via(x, top, 2)
         if net == "OUTA":
@@ -248,11 +245,10 @@ def main():
         via(x, bar, 2, 3)
     horizontal("Metal3", strips[0] - WIRE / 2, strips[-1] + WIRE / 2, dioa_bar)
 
-    # substrate ties under the pair, reaching out to the VSS edge
-    edge = pair_x - 1.0
+    # substrate ties under the pair
     tie_y = pair_y - 3.0
     pair_end = fingers[-1].x + PAIR[1] + 0.68
-    place("ptap1", edge, tie_y, w=microns(snap(pair_end - edge)), l="1u")
+    place("ptap1", pair_x, tie_y, w=microns(snap(pair_end - pair_x)), l="1u")
 
     # inputs down to the bottom edge, INN from its bar's left end, INP from its bar's right end
     for net, end in (("INN", 0), ("INP", 1)):
@@ -262,105 +258,100 @@ def main():
         vertical("Metal2", x, 0.2, line + WIRE / 2)
         canvas.label(net, x, 0.4, "Metal2")
 
-    # mirror load, XM4's shared drain on the OUTA line
-    load_w, load_l = LOAD
-    load_y = pair_top + 2.3
-    load_x = outa - 2 * (load_l + 0.38) - load_l - 0.53
-    load_strips, dioa_line, vdd_line = load_row(load_x, load_y)
-    load_top = load_y + load_w
-    strip_via(outa, load_y + load_w / 2, 2)
-    dioa = load_strips[1]
-    via(dioa, dioa_line, 1, 2)
-    vertical("Metal2", dioa, dioa_bar - WIRE / 2, dioa_line + WIRE / 2)
+    # mirror load and pull-up rows, XM4's drain and the pull-up's shared drain on the OUTA line
+    load_y, pull_y = 10.0, 12.0
+    load_x = outa - 2 * LOAD[1] - 0.91
+    xm3, xm4, load_dummies, (dioa, load_vdd, load_out) = load_row(LOAD, load_x, load_y)
+    pull_x = outa - PULL_UP[1] - 0.53
+    xp5a, xp5b, pull_dummies, (pull_left, trip, pull_right) = load_row(PULL_UP, pull_x, pull_y)
+
+    # XM3 and XM4 gates on one bar above, XM3's drain up to it, DIOA down to the pair
+    line = short_gate_contact(xm3, reach=(sum(xm4.gate) / 2, dioa))
+    short_gate_contact(xm4, reach=(sum(xm3.gate) / 2,))
+    vertical("Metal1", dioa, xm3.top, line, 0.16)
+    via(dioa, line, 1, 2)
+    vertical("Metal2", dioa, dioa_bar - WIRE / 2, line + WIRE / 2)
     via(dioa, dioa_bar, 2, 3)
 
-    # XMP5 over the load, its gate bar on the OUTA line and its drain left of it
-    pull_y = load_top + 1.4
-    xp5 = Finger("pmos", *PULL_UP, outa - 0.3 - PULL_UP[1] - 0.53, pull_y)
-    gate_line = short_gate_contact(xp5, reach=(outa,), below=True)
+    # OUTA: pair strip, XM4's drain, XMP5's gate bar
+    gate_line = short_gate_contact(xp5a, reach=(sum(xp5b.gate) / 2,), below=True)
+    short_gate_contact(xp5b, reach=(sum(xp5a.gate) / 2,), below=True)
+    strip_via(load_out, load_y + 0.19, 2)
     vertical("Metal2", outa, top, gate_line + WIRE / 2)
     via(outa, gate_line, 1, 2)
-    trip = xp5.right
-    trip_low = xp5.top - 0.19
-    strip_via(trip, trip_low, 2)
 
-    # n-well tie left of XMP5, joined to its source and to the load's VDD bar
-    tie_x = load_x
-    tie_end = snap(xp5.x - 0.6)
-    place("ntap1", tie_x, pull_y - 0.4, w=microns(snap(tie_end - tie_x)), l="1u")
-    horizontal("Metal1", tie_end - 0.5, xp5.left + 0.08, xp5.middle)
-    for x in (tie_x + 0.5, tie_end - 0.5):
-        vertical("Metal1", x, vdd_line, pull_y - 0.2)
+    # supply bars under the load row and over the pull-up row
+    vdd_low = load_y - 1.0
+    pull_top = pull_y + PULL_UP[0] - 0.19
+    vdd_high = pull_y + PULL_UP[0] + 1.0
+    strip_via(load_vdd, load_y + 0.19, 2)
+    vertical("Metal2", load_vdd, vdd_low - WIRE / 2, load_y + 0.19)
+    via(load_vdd, vdd_low, 2, 3)
+    tie_dummies(load_dummies, load_x, vdd_low)
+    for x in (pull_left, pull_right):
+        strip_via(x, pull_top, 2)
+        vertical("Metal2", x, pull_top, vdd_high + WIRE / 2)
+        via(x, vdd_high, 2, 3)
+    tie_dummies(pull_dummies, pull_x, vdd_high)
 
-    # straps right of the OUTA line, the bias column beyond them
-    straps = {"TAIL": outa + 0.7, "VBN": outa + 0.7 + PITCH, "IBS": outa + 0.7 + 2 * PITCH}
-    bias_x = straps["IBS"] + 1.0
-    bias_tie = bias_x + BIAS_UNIT[1] + 1.28 + 0.5
+    # n-well of both rows and its tie, which joins the two supply bars
+    right = pull_dummies[1].x + PULL_UP[1] + 0.68
+    tie_x = right + 0.6
+    place("ntap1", tie_x, load_y, w="1u", l=microns(snap(pull_y + PULL_UP[0] - load_y)))
+    tie = tie_x + 0.5
+    via(tie, (load_y + pull_y + PULL_UP[0]) / 2, 1, 2)
+    vertical("Metal2", tie, vdd_low - WIRE / 2, vdd_high + WIRE / 2)
+    via(tie, vdd_low, 2, 3)
+    via(tie, vdd_high, 2, 3)
+    left = min(load_dummies[0].x, pull_dummies[0].x)
+    box("NWell", left - WELL, load_y - WELL, tie_x + 1.0 + WELL, pull_y + PULL_UP[0] + WELL)
+    horizontal("Metal3", load_dummies[0].left - WIRE / 2, tie + WIRE / 2, vdd_low)
 
-    # The load's n-well runs out to the bias column's far edge as one box. The
-    # deck derives a buried layer inside wide wells, and a step between two
-    # wells leaves that layer a notch under 1.5 um (NBL.b).
-    well_top = xp5.top + WELL
-    box("NWell", load_x - WELL, load_y - WELL, bias_tie + 0.5 + WELL, well_top)
-
-    # sink over the n-well, its shared drain strip on TRIP's line, its own tie below
-    sink_w, sink_l = SINK
-    sink_y = well_top + 2.1
-    sink_x = trip - sink_l - 0.53
-    sink = [Finger("nmos", sink_w, sink_l, sink_x + i * (sink_l + 0.38), sink_y) for i in range(2)]
-    sink_tie = sink_y - 1.5
-    sink_end = sink[1].right + 0.4
-    place("ptap1", edge, sink_tie, w=microns(snap(sink_end - edge)), l="1u")
-    for x in (sink[0].left, sink[1].right):
-        vertical("Metal1", x, sink_tie + 0.9, sink_y + 0.1, 0.16)
-    strip_via(trip, sink_y + 0.19, 2)
-    vertical("Metal2", trip, trip_low, sink_y + 0.19 + WIRE / 2)
-    for finger in sink:
-        sink_gate = finger.gate_contact("L", reach=(sum(sink[0].gate) / 2, sum(sink[1].gate) / 2))
-
-    # nMOS units over the sink, the lowest row 1.14 above it, drains right to their straps
-    column_y = sink[0].top + 1.14 - 1.2
-    unit_bars, unit_joins = unit_column(
-        "nmos", UNIT, unit_order(UNIT_COUNTS), UNIT_DRAIN, edge, column_y, straps, PITCH, DUMMIES)
-
-    # VBN: both bars of the sheet to the strap, the sink's gates up to the lower one
-    for line in unit_bars:
-        horizontal("Metal1", outa - 1.5, straps["VBN"] + WIRE / 2, line)
-        via(straps["VBN"], line, 1, 2)
-    vertical("Metal1", sink[0].gate[0] + 0.15, sink_gate, unit_bars[0])
+    # nMOS units above, their drain strips on the OUTA line; TRIP straight up on Metal2
+    column_y = vdd_high + 1.2
+    sink_x = outa - SINK_UNIT[1] - 0.53 - 1.6
+    straps = {"TAIL": tie + 1.2, "VBN": tie + 1.8, "IBS": tie + 2.4}
+    sink_order = unit_order(SINK_COUNTS)
+    sink_bars, sink_joins = unit_column(
+        "nmos", SINK_UNIT, sink_order, SINK_DRAIN, sink_x, column_y, straps, PITCH, DUMMIES)
+    horizontal("Metal1", outa - 0.1, straps["VBN"] + WIRE / 2, sink_bars[1])
+    via(straps["VBN"], sink_bars[1], 1, 2)
+    strip_via(trip, pull_top, 2)
+    ends = sink_joins["TRIP"] + [pull_top]
+    vertical("Metal2", trip, min(ends) - WIRE / 2, max(ends) + WIRE / 2)
 
     # pMOS bias units right of the straps, mirrored so that their drains face them
+    bias_x = straps["IBS"] + 1.0
     bias_bars, bias_joins = unit_column(
-        "pmos", BIAS_UNIT, BIAS_ORDER, BIAS_DRAIN, bias_x, load_top, straps, 1.3, 1, mirrored=True)
+        "pmos", BIAS_UNIT, BIAS_ORDER, BIAS_DRAIN, bias_x, column_y, straps, 1.3, 1, mirrored=True)
     horizontal("Metal1", straps["IBS"] - WIRE / 2, bias_x + 0.1, bias_bars[1])
     via(straps["IBS"], bias_bars[1], 1, 2)
-
-    # VDD on Metal3 from the load's tie across to the bias column's
-    vdd_y = pull_y + 0.1
-    for x in (tie_end - 0.5, bias_tie):
-        via(x, vdd_y, 1, 3)
-    horizontal("Metal3", tie_end - 0.5 - WIRE / 2, bias_tie + WIRE / 2, vdd_y)
+    bias_tie = bias_x + BIAS_UNIT[1] + 1.28 + 0.5
+    via(bias_tie, column_y + 1.2, 1, 2)
+    vertical("Metal2", bias_tie, vdd_high - WIRE / 2, column_y + 1.2 + WIRE / 2)
+    via(bias_tie, vdd_high, 2, 3)
+    horizontal("Metal3", pull_dummies[0].left - WIRE / 2, bias_tie + WIRE / 2, vdd_high)
 
     # TAIL from its strap down to the pair's bar
-    horizontal("Metal3", strips[PAIR_STRIPS.index("TAIL")] - WIRE / 2,
-               strips[PAIR_STRIPS.index("TAIL", 3)] + WIRE / 2, tail_bar)
+    horizontal("Metal3", strips[PAIR_STRIPS.index("TAIL")] - WIRE / 2, straps["TAIL"] + WIRE / 2, tail_bar)
     via(straps["TAIL"], tail_bar, 2, 3)
 
     # straps
     for net, x in straps.items():
-        ends = unit_joins.get(net, []) + bias_joins.get(net, [])
-        ends += {"TAIL": [tail_bar], "VBN": unit_bars, "IBS": [bias_bars[1]]}[net]
+        ends = sink_joins.get(net, []) + bias_joins.get(net, [])
+        ends.append({"TAIL": tail_bar, "VBN": sink_bars[1], "IBS": bias_bars[1]}[net])
         vertical("Metal2", x, min(ends) - WIRE / 2, max(ends) + WIRE / 2)
 
     # substrate ties joined on Metal1 along the left edge
-    vss_x = edge + 0.5
-    vertical("Metal1", vss_x, tie_y + 0.5, column_y + 1.0)
+    column_tie = sink_x + 0.5
+    horizontal("Metal1", column_tie - WIRE / 2, pair_x + 0.5, tie_y + 0.5)
+    vertical("Metal1", column_tie, tie_y + 0.5, column_y + 1.0)
 
     # ports
-    canvas.label("TRIP", trip, sink_y + 0.19, "Metal2")
+    canvas.label("TRIP", trip, pull_top + 1.0, "Metal2")
     canvas.label("IBS", straps["IBS"], bias_bars[1], "Metal2")
-    canvas.label("VDD", bias_tie, vdd_y, "Metal3")
-    canvas.label("VSS", vss_x, load_y, "Metal1")
+    canvas.label("VDD", tie, vdd_high, "Metal3")
+    canvas.label("VSS", column_tie, (tie_y + column_y) / 2, "Metal1")
     canvas.write()
     size = canvas.bounds()
     print(f"comparator area: {size.width() * size.height():.0f} um^2")

@@ -8,9 +8,9 @@ from drawing import WIRE, Canvas, Finger, microns
 # Devices
 # ==============================================================================
 # Sizes in um as in the schematic
-CINT_SIDE = 31.4                   # XCINT
+CINT_SIDE = 32.91                  # XCINT
 VTH_SIDE = 36.5                    # XCVTH
-SWITCH = (2.5, 0.13)               # XMRST, w and l
+SWITCH = (2.0, 0.13)               # XMRST, w and l
 
 # Divider units are folded into eight stripes, l being one stripe's length. The
 # dummies have two stripes and every terminal on VSS, so LVS drops them.

@@ -10,7 +10,7 @@
 * gate instead. With the loop closed, the reset can start before TRIP reaches
 * VDD/2 (10 nA, tt), and the delay would not exist.
 XINT     cint vth vdd vref vss     integrator
-XMLOAD   vref rstb vref vref sg13_lv_pmos w=2.5u l=0.13u ng=1 m=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u ; reset switch gate
+XMLOAD   vref rstb vref vref sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; reset switch gate
 
 .control
 

@@ -8,42 +8,39 @@
 * Bias from IBS
 * ------------------------------------------------------------------------------
 
-* The tail is built from the 0.3u/8u unit at 100 nA. Its error is common to
-* both sides of the pair, so its units share one instance.
+* All nMOS ratios use one 0.3u/8u unit at 100 nA. When TRIP switches, the sink's
+* drain is at VDD/2 and the tail's near 0.35 V, and the long unit keeps the
+* effect of that difference on the sink-to-tail ratio nearly equal at every
+* corner. 100 nA units keep the count of sink drains on TRIP low.
 XMPB0  IBS   IBS   VDD  VDD  sg13_lv_pmos w=1u     l=4u     ng=1 m=1  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u ; 10 nA diode
 XMPB1  VBN   IBS   VDD  VDD  sg13_lv_pmos w=1u     l=4u     ng=1 m=10 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u ; 10 units, 100 nA
 XMNB0  VBN   VBN   VSS  VSS  sg13_lv_nmos w=0.3u   l=8u     ng=1 m=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 100 nA diode unit
-XMNT   TAIL  VBN   VSS  VSS  sg13_lv_nmos w=0.3u   l=8u     ng=1 m=15 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 15 units, 1.5 uA: delay within 40 ns, channel within 4 uW
+XMNT   TAIL  VBN   VSS  VSS  sg13_lv_nmos w=0.3u   l=8u     ng=1 m=10 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 10 units, 1.0 uA, power cap at ff_hot
 
 * ------------------------------------------------------------------------------
 * Input pair and mirror load
 * ------------------------------------------------------------------------------
 
-* Each finger is its own instance, because fingers copied with m would share
-* one mismatch draw. The pair is dummy-A-B-B-A-dummy, A the INN fingers; the
-* B fingers share the OUTA strip in the middle. The load pair is drawn the
-* same way in its own diffusion.
-XM1A   OUTA  INP   TAIL VSS  sg13_lv_nmos w=8u     l=3u     ng=1 m=1  as=2.72p  ad=1.36p  ps=8.68u pd=4.34u  ; 48 um2 a side, 0.8 mV of offset sigma
-XM1B   OUTA  INP   TAIL VSS  sg13_lv_nmos w=8u     l=3u     ng=1 m=1  as=2.72p  ad=1.36p  ps=8.68u pd=4.34u  ; second finger, weak inversion
-XM2A   DIOA  INN   TAIL VSS  sg13_lv_nmos w=8u     l=3u     ng=1 m=1  as=1.36p  ad=2.72p  ps=4.34u pd=8.68u  ; matched to XM1
-XM2B   DIOA  INN   TAIL VSS  sg13_lv_nmos w=8u     l=3u     ng=1 m=1  as=1.36p  ad=2.72p  ps=4.34u pd=8.68u  ; matched to XM1
-XM3A   DIOA  DIOA  VDD  VDD  sg13_lv_pmos w=0.4u   l=2u     ng=1 m=1  as=0.136p ad=0.136p ps=1.48u pd=1.48u  ; strong inversion: load share of the offset below 0.9 mV
-XM3B   DIOA  DIOA  VDD  VDD  sg13_lv_pmos w=0.4u   l=2u     ng=1 m=1  as=0.136p ad=0.136p ps=1.48u pd=1.48u  ; second finger
-XM4A   OUTA  DIOA  VDD  VDD  sg13_lv_pmos w=0.4u   l=2u     ng=1 m=1  as=0.136p ad=0.068p ps=1.48u pd=0.74u  ; matched to XM3, shared drain strip
-XM4B   OUTA  DIOA  VDD  VDD  sg13_lv_pmos w=0.4u   l=2u     ng=1 m=1  as=0.136p ad=0.068p ps=1.48u pd=0.74u  ; matched to XM3
+* XM1 is the middle pair of fingers in a dummy-A-B-B-A-dummy diffusion, so its
+* drain on OUTA is one shared strip.
+XM1    OUTA  INP   TAIL VSS  sg13_lv_nmos w=2u     l=2u     ng=1 m=2  as=0.76p  ad=0.38p  ps=4.76u pd=2.38u ; weak inversion, same gate area as before on VTH
+XM2    DIOA  INN   TAIL VSS  sg13_lv_nmos w=2u     l=2u     ng=1 m=2  as=0.38p  ad=0.76p  ps=2.38u pd=4.76u ; matched to XM1, same load on CINT as before
+XM3    DIOA  DIOA  VDD  VDD  sg13_lv_pmos w=0.3u   l=0.175u ng=1 m=1  as=0.057p ad=0.102p ps=0.68u pd=1.28u ; short: small gates and drain
+XM4    OUTA  DIOA  VDD  VDD  sg13_lv_pmos w=0.3u   l=0.175u ng=1 m=1  as=0.057p ad=0.102p ps=0.68u pd=1.28u ; matched to XM3, small drain on OUTA
 
 * ------------------------------------------------------------------------------
 * Inverter
 * ------------------------------------------------------------------------------
 
-* The pull-down draws current only while TRIP is high. XMP5 is short, so its
-* gate keeps OUTA light and fast. A short pull-up tracks the long load poorly,
-* and the sink's length makes up for it: at 0.52 um the sink follows XMP5 over
-* process and temperature, so the switching point stays within 0.05 mV of the
-* crossing from 0 to 70 C and at both corners. The slowest ramp sees no early
-* TRIP only because of that match, and the sink width sets it.
-XMP5   TRIP  OUTA  VDD  VDD  sg13_lv_pmos w=0.6u   l=0.175u ng=1 m=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; small gate on OUTA
-XMNSA  TRIP  VBN   VSS  VSS  sg13_lv_nmos w=1.025u l=0.52u  ng=1 m=1  as=0.349p ad=0.174p ps=2.73u pd=1.37u  ; sink, balances XMP5 at the crossing
-XMNSB  TRIP  VBN   VSS  VSS  sg13_lv_nmos w=1.025u l=0.52u  ng=1 m=1  as=0.349p ad=0.174p ps=2.73u pd=1.37u  ; second finger, shared drain strip
+* The pull-down is a current source, so the inverter draws nothing while TRIP is
+* low. XMP5's gate and Miller capacitance on OUTA set most of the delay, so it
+* is as short as XM4. Its fingers are wider than XM4's on purpose: the
+* narrow-width shift of the current differs between the process corners, and
+* 0.38 um against 0.3 um cancels the corner spread that the drain voltages leave
+* between XMP5 and XM4 and between sink and tail. At balance XMP5 carries a
+* little more than the sink, so TRIP starts up before the crossing and the slow
+* ramp still crosses VDD/2 after it.
+XMP5   TRIP  OUTA  VDD  VDD  sg13_lv_pmos w=0.38u  l=0.175u ng=1 m=2  as=0.129p ad=0.072p ps=1.44u pd=0.76u ; 2.5x XM4, drain strip shared
+XMNS   TRIP  VBN   VSS  VSS  sg13_lv_nmos w=0.3u   l=8u     ng=1 m=13 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 13 units, 1.3 uA while TRIP is high
 
 .ends comparator

@@ -8,17 +8,15 @@
 * Integrating capacitor
 * ------------------------------------------------------------------------------
 
-* The MIM is 184 fF short of 1.667 pF. The switch drain, the comparator input
-* and 20 fF of output-mirror drain and wiring make up the rest (schematic,
-* typical). The comparator's 48 um2 input gates carry about 160 fF of it over the
-* 0.9 to 0.6 V ramp, 110 fF at ff_hot and 240 fF at ss_cold.
-XCINT  CINT  VSS   cap_cmim w=31.4u l=31.4u                                                               ; 1.484 pF, holds 0.5 pC over 0.3 V with parasitics
+* The MIM is 37 fF short of 1.667 pF. The switch drain, the comparator input and
+* 20 fF of output-mirror drain and wiring make up the rest (schematic, typical).
+XCINT  CINT  VSS   cap_cmim w=32.91u l=32.91u                                                             ; 1.630 pF, holds 0.5 pC over 0.3 V with parasitics
 
 * ------------------------------------------------------------------------------
 * Reset switch
 * ------------------------------------------------------------------------------
 
-XMRST  CINT  RSTB  VREF  VREF  sg13_lv_pmos w=2.5u l=0.13u ng=1 m=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u ; tau near 3 ns on the comparator's gate at VREF, wider injects more
+XMRST  CINT  RSTB  VREF  VREF  sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; tau about 3 ns, 7 tau inside the shortest 34 ns pulse
 
 * ------------------------------------------------------------------------------
 * Threshold divider
