@@ -150,6 +150,14 @@ figure and the reason it was accepted for now.
      - met; the schematic alone trips up to 5 ns early on 2.5 nA at tt and
        ss_cold (``make review-budgets``), the drawn block never does
    * - comparator
+     - input offset sigma, 30 seeded samples (row comparator_offset,
+       extracted)
+     - 1.5 mV
+     - 6.90 to 7.06 mV over corners; drift 0.75 mV worst at tt (row
+       comparator_offset_drift, 0.9 mV)
+     - missed, listed; a resize that met it failed the supply rows (design
+       failures 34 to 40)
+   * - comparator
      - supply ripple referred to the input
      - 2 mV p-p
      - 0.35 to 0.38 mV p-p at TRIP on the extraction (small-signal runs at the

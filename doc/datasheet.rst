@@ -219,7 +219,7 @@ The table below holds every row of the specification and the project's own
 rows, with the least, typical (tt) and greatest value over the corners at
 which each was measured. For the mismatch rows the range is over the 30
 samples and the typical value is their mean. Values come from one
-``make test`` run on a clean clone (``.ci/run``, 27 min on 8 cores). Every
+``make test`` run on a clean clone (``.ci/run``, 32 min on 8 cores). Every
 block is simulated from its drawn layout, extracted with capacitance only:
 the channel configurations use the four blocks' extractions with the
 estimated loads of the nets between them, and ``function_macro`` the
@@ -257,6 +257,37 @@ The following figures come from the same run (channel and model benches).
      - 0.38
      - %
 
+The temperature row above is the nominal instance. Trimmed instances drift
+further, because a threshold mismatch that the trim removed at 27 C returns in
+part at 0 and 70 C. The table below gives 30 seeded samples at tt, each
+trimmed at ratio 1 and I_B = 10 nA at 27 C (``make trimmed-drift``,
+schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 10
+
+   * - Figure
+     - Least
+     - Mean
+     - Greatest
+     - Unit
+   * - Trim code
+     - 6
+     - 12.5
+     - 18
+     -
+   * - Rate change at 0 C
+     - -0.42
+     - -0.03
+     - +0.47
+     - %
+   * - Rate change at 70 C
+     - -0.64
+     - -0.01
+     - +0.57
+     - %
+
 5. Trim
 -------
 
@@ -282,7 +313,10 @@ C_CINT comes from a small-signal run on CINT in the whole channel, averaged
 over the ramp, so every load on CINT is counted. Td is the detection delay
 and the pulse width, measured in the integrator, comparator and one-shot
 loaded as in the channel and driven by a current at the model's two currents.
-g0 and u come from the core's output against trim code, and G from the core's
+qx also holds the charge that the comparator's input takes from CINT while it
+settles after each reset, read from CINT over 1 us after PULSE falls in the
+same runs, less the ramp (0.10 to 0.26 fC). g0 and u come from the core's
+output against trim code, and G from the core's
 output over a 13 by 13 table of I_A and I_B. The relative output current
 noise is S/Iout^2 = kf/f + 2 q nw/Iout, fitted to the core's .noise spectra
 at 2 and 100 nA. The parameters that the model bench fitted in the
@@ -328,9 +362,9 @@ at 2 and 100 nA. The parameters that the model bench fitted in the
      - 71.9
      - ns
    * - qx
-     - -0.104
-     - -0.078
-     - -0.062
+     - -0.248
+     - -0.173
+     - -0.323
      - fC
    * - kf (2 nA)
      - 3.9e-8

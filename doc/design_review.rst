@@ -357,7 +357,8 @@ layout, extracted with capacitance only.
      - ``make test`` runs every configuration side by side, each with a
        share of the cores.
      - the CI run's time
-     - 27 min for the seven configurations side by side on 8 cores (22 min
+     - 32 min in the latest run, with the comparator's offset rows at three
+       corners; 27 min for the seven configurations side by side on 8 cores (22 min
        for three, one after another, before). Under that load the start-up
        runs took 363 to 436 s of CPU and the mismatch samples 60 to 90 s,
        over the plan's per-run budgets, listed.
@@ -404,14 +405,16 @@ layout, extracted with capacitance only.
        gain and the largest term of its spread: trim headroom 3.1 sigma at
        ss_cold and 3.4 sigma at ff_hot.
      - high
-     - Comparator resized: input pair 48 um^2 a device, load pair 0.4u/2u in
-       strong inversion drawn between dummies, tail 1.5 uA, short pull-up
-       with a sink whose length tracks it (design failures 33 to 35).
+     - Attempted: input pair 48 um^2 a device, load pair 0.4u/2u in strong
+       inversion drawn between dummies, tail 1.5 uA, short pull-up with a
+       sink whose length tracks it. It met the offset, but the rate followed
+       VDD, and it was withdrawn (design failures 33 to 35 and 37 to 40).
      - rows comparator_offset and comparator_offset_drift of
        ``signoff/comparator.toml``; ``make mismatch-corners``
-     - offset sigma 1.25 to 1.31 mV over corners on the extraction (1.29 to
-       1.33 mV on the schematic); trim headroom 5.2 sigma at ss_cold and 5.6
-       sigma at ff_hot (RESULTS_MISMATCH)
+     - Drawn comparator: offset sigma 6.9 to 7.1 mV on the extraction, listed;
+       drift 0.75 mV worst at tt, met. The attempt gave 1.25 to 1.31 mV, trim
+       headroom 5.2 sigma at ss_cold and 5.6 sigma at ff_hot, but ripple
+       2.16% and supply_step 1.68% in its sign-off run.
    * - W2
      - A seeded sample at tt (the sixth), trimmed to code 14 at 27 C, could
        not be simulated at 0 C.
@@ -420,7 +423,8 @@ layout, extracted with capacitance only.
        solves every draw; the circuit is unchanged.
      - ``make trimmed-drift`` (30 seeded samples at tt, trimmed at 27 C, run
        at 0 and 70 C, schematic)
-     - RESULTS_DRIFT
+     - 30 of 30 samples completed, codes 6 to 18, worst drift 0.64% (sample
+       8, code 9, 70 C); 1080 operating points without a failure
    * - W3
      - Off the grid, sf at 1.14 V and 70 C tilts at low ratios: +1.69% at
        3 nA / 12 nA.
@@ -428,17 +432,18 @@ layout, extracted with capacitance only.
      - None: inside the 5% limit; it stays in the listed 1.5% aim.
      - ``signoff/crossed.toml``; entry grid_within_1p5_pct of
        ``signoff/pending``
-     - RESULTS_CROSSED
+     - unchanged; the entry stays listed
    * - O1
      - A DAC of 56 fixed and 70 reference units (1.43% step) gives code 31 at
        1.243 Iref, 10.9% above the ss_cold trim point, against 15.3% for
        4 sigma.
      - high
      - The DAC keeps its 1.72% step (46 fixed and 58 reference units); it is
-       re-centred only if the measured spread asks for it, and it did not.
+       re-centred only if the measured spread asks for it.
      - ``make mismatch-corners``
-     - code 31 at 20.6% above the ideal rate at ss_cold, code 0 at 10.9%
-       below at ff_hot (RESULTS_MISMATCH)
+     - With the attempt: code 31 at 20.3% above the ideal rate at ss_cold,
+       code 0 at 11.0% below at ff_hot, no re-centring needed. With the drawn
+       comparator the headroom stays 3.1 and 3.4 sigma, listed.
    * - O2
      - A residual aim of 0.8% needs a step of at most 1.33%, whose span is
        short of the 50% that 4 sigma at both cap corners needs.
@@ -446,15 +451,17 @@ layout, extracted with capacitance only.
      - No aim below the 1% row; a finer step waits for a smaller spread from
        the core.
      - row trim_residual; ``make mismatch-corners``
-     - RESULTS_RESIDUAL
+     - trim_residual met; worst residual 0.79% at ss_cold and 0.97% at
+       ff_hot with the attempt
    * - O3
      - The 8 um^2 input pair alone gives 1.95 mV of offset sigma, over the
        1.5 mV budget.
      - medium
-     - 48 um^2 a device (0.8 mV). Its gate adds 162 fF to CINT at tt, which
-       the MIM gives up (design failure 35).
+     - 48 um^2 a device (0.8 mV) in the attempt. Its gate added 162 fF to
+       CINT at tt, whose VDD and temperature dependence failed the supply rows
+       (design failures 35, 39 and 40).
      - row comparator_offset
-     - see W1
+     - see W1; open
    * - O4
      - A long load pair adds a mirror pole and output resistance on OUTA;
        the 40 ns delay would not hold.
@@ -462,7 +469,9 @@ layout, extracted with capacitance only.
      - Tail 1.5 uA, load only 0.4 um wide, pull-up short (design failure 34);
        channel power within 4 uW at 100 nA.
      - rows comparator_delay, comparator_trip_order and power
-     - RESULTS_DELAY
+     - With the attempt: 25.2 to 33.3 ns, TRIP 15.0 ns or more after the
+       crossing, channel 3.93 uW at tt. The drawn comparator keeps its own
+       figures (met).
    * - O5
      - A sigma at each corner does not bound one sample's drift from its
        27 C trim, and the temperature row runs without mismatch.
@@ -470,7 +479,8 @@ layout, extracted with capacitance only.
      - Row comparator_offset_drift, and the trimmed-drift target for the
        whole channel.
      - row comparator_offset_drift; ``make trimmed-drift``
-     - RESULTS_OFFSET_DRIFT
+     - row comparator_offset_drift met on the drawn comparator; ``make
+       trimmed-drift`` 0.64% worst (W2)
 
 2. Crossed corners
 ------------------

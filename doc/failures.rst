@@ -572,10 +572,11 @@ Cause
    0.175 um long, so their threshold mismatch is large.
 
 Fix
-   The comparator was resized for an offset sigma of at most 1.5 mV at every
-   corner: input pair 48 um^2 a device, load pair 0.4u/2u in strong
-   inversion and drawn between dummies, tail 1.5 uA (design failures 34 and
-   35). The figures after the fix are in the design review (W1).
+   None kept. A resize that met an offset sigma of 1.5 mV (design failures
+   34, 35 and 37 to 40) made the channel's rate follow VDD and was
+   withdrawn. The drawn comparator stays, its offset row
+   (comparator_offset, 6.9 to 7.1 mV sigma on the extraction) and the trim
+   headroom are listed in ``signoff/pending``.
 
 34. Slow comparator with a long mirror load
 -------------------------------------------
@@ -598,8 +599,9 @@ Fix
    follows the long load poorly over process and temperature. The sink is
    short too, and its length (0.52 um) was chosen so that its drift cancels
    the pull-up's: the switching point then stays within 0.05 mV of the
-   crossing at tt from 0 to 70 C and at both corners. Delay 28 to 33 ns at
-   40 nA, schematic.
+   crossing at tt from 0 to 70 C and at both corners. Delay 25 to 33 ns at
+   40 nA and offset sigma 1.25 to 1.31 mV on the extraction. This second
+   attempt failed on the supply instead (design failure 40).
 
 35. Comparator input capacitance on CINT
 ----------------------------------------
@@ -616,10 +618,10 @@ Cause
    the earlier 8 um^2 pair.
 
 Fix
-   The MIM is 1.484 pF (31.4 um square) instead of 1.630 pF, which puts code
-   12 back on F0 at tt (20.03 kHz, schematic). The corner spread of the gate
-   capacitance widens the cap corners' gain spread by about 4% at ss_cold and
-   3% at ff_hot, which the trim span covers (``make mismatch-corners``).
+   With the attempt, the MIM was 1.484 pF (31.4 um square) instead of
+   1.630 pF, which put code 12 back on F0 at tt (20.03 kHz, schematic), and
+   the trim span still held 5.2 sigma at ss_cold and 5.6 sigma at ff_hot
+   (30 seeded samples each). Withdrawn with the comparator.
 
 36. Operating point lost for a seeded draw at 0 C
 -------------------------------------------------
@@ -656,8 +658,8 @@ Cause
    mV there, and 1.28 mV on the schematic.
 
 Fix
-   The reset switch is 2.5 um wide, which balances the two: 0.14 to 0.61 mV
-   over the corners on the extraction, worst at ff_hot.
+   With the attempt, a 2.5 um switch balanced the two: 0.14 to 0.61 mV over
+   the corners on the extraction. Withdrawn with the comparator.
 
 38. Model slower than the channel after the comparator resize
 -------------------------------------------------------------
@@ -678,8 +680,9 @@ Fix
    both currents (CINT over 1 us after PULSE falls, less the ramp) and adds
    the mean charge to qx. The reset level itself is not taken from the
    record, so a reset that falls short of VREF still shows in the row.
-   Row model reads 0.96% at ss_cold (``signoff sim ... model``, extracted
-   blocks).
+   With the attempt, row model read 0.96% at ss_cold and 1.17% at ff_hot
+   (``signoff sim ... model``, extracted blocks). The measurement stays in the
+   model bench for the drawn comparator, whose step is small.
 
 39. Temperature drift of the comparator's input charge
 ------------------------------------------------------
@@ -697,9 +700,31 @@ Cause
    that is +1.1% of rate at 0 C and -1.7% at 70 C, common to every sample.
 
 Fix
-   None yet. Every sample stays within the 3% temperature row, with 0.08%
-   to spare at worst, and the spread of the samples (0.30% sigma) puts a
-   4 sigma instance near 3.4%. The aim of a 4 sigma instance within the row
-   is listed in ``signoff/pending``. A smaller input gate would bring the
-   drift back but not the offset, so the pair's charge must be made to track
-   temperature, or be taken off CINT, in the next change to the comparator.
+   None. Every sample stayed within the 3% temperature row, with 0.08% to
+   spare at worst, but a 4 sigma instance would drift by about 3.4%. The
+   attempt was withdrawn for design failure 40. With the drawn comparator
+   the same target gives 30 of 30 samples within 0.64%.
+
+40. Rate following VDD with the 48 um^2 input pair
+--------------------------------------------------
+
+Failure
+   In the sign-off run of the resized comparator, row ripple read 2.16% at
+   ss_cold against 1%, and row supply_step 1.08 to 1.68% over the corners
+   against 0.5% (0.23% before).
+
+Cause
+   The period moved by 1.7% for as long as VDD stood 50 mV higher, so the
+   sensitivity is static, not a transient. The comparator's own switching
+   point moves only 0.025 mV for 50 mV of VDD (DC sweep). Swapping the
+   48 um^2 pair back to the 2u/2u pair, with everything else kept, brought
+   the step to 0.56% at tt (schematic), and changing the pull-up and sink
+   did not, so the charge that the large pair takes from CINT each period
+   depends on VDD.
+
+Fix
+   None yet: the resize was withdrawn and the drawn comparator stays. A pair
+   large enough for the offset needs its charge on CINT made independent of
+   VDD and temperature, for example by biasing the comparator from a
+   supply-independent current and holding its drains, before it is tried
+   again.

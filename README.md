@@ -40,8 +40,8 @@ and a self-timed one-shot resets the capacitor and emits one PULSE.
 ## 2. Results
 
 The table below gives each row with the sign-off run that measured it. Figures come from one run of
-`make test` on a clean clone (`.ci/run`, 27 min on 8 cores), which ended SIGNOFF PASS for all seven
-configurations. Every block (core, integrator, comparator, one-shot) is simulated from its drawn layout,
+`make test` on a clean clone (`.ci/run`, 32 min on 8 cores), which ended SIGNOFF PASS for six of the seven
+configurations and SIGNOFF OPEN for the comparator, whose offset row is listed. Every block (core, integrator, comparator, one-shot) is simulated from its drawn layout,
 extracted with capacitance only, and the channel macro's own extraction carries `function_macro`. Rows
 whose limit is the specification's are locked; supply_step, the crossed rows and the block and macro rows
 are the project's own. Plan budgets that are still missed are listed, with their figures, in
@@ -64,7 +64,7 @@ are the project's own. Plan budgets that are still missed are listed, with their
 | supply_step | worst period after 50 mV VDD steps, r = 1, 2 nA | 0.23% | 0.5% | ff_hot | extracted blocks | same run (supply_step) |
 | ratio_stretch | grid error held to 2.5% (stretch) | 1.50% | 2.5% | ss_cold | extracted blocks | same run (channel) |
 | low_light | ratio 1 at 500 pA, 0 to 40 C (stretch) | 0.23% | 5% | tt | extracted blocks | same run (temperature) |
-| model | model against transistors, r = 0.25 and 4 at 10 nA, code 15 | 0.38% | 2% | ff_hot | model, extracted blocks | same run (model) |
+| model | model against transistors, r = 0.25 and 4 at 10 nA, code 15 | 0.33% | 2% | ff_hot | model, extracted blocks | same run (model) |
 | counter_bench | mismatches against the reference model | 0 | 0 | | RTL, Icarus | same run (counter) |
 | counter_reset | output bits unknown after reset | 0 | 0 | | RTL, Icarus | same run (counter) |
 | slack_slow | worst setup and hold slack, 5% derate | 0.548 ns | 0 ns | slow | routed counter | same run (flow) |
@@ -75,6 +75,8 @@ are the project's own. Plan budgets that are still missed are listed, with their
 | reset_settling | CINT below VREF after a 30 ns reset | 0.56 mV | 1 mV | ff_hot | extracted integrator | same run |
 | comparator_delay | VTH crossing to TRIP, 2.6 and 40 nA ramps | 36.7 ns | 40 ns | ff_hot | extracted comparator | `signoff run signoff/comparator.toml` |
 | comparator_trip_order | the same at 2.6 nA, never before the crossing | 5.6 ns | 0 ns (min) | tt | extracted comparator | same run |
+| comparator_offset | input offset sigma, 30 seeded samples, DC sweep (listed, unmet) | 7.06 mV | 1.5 mV | ss_cold | extracted comparator | same run |
+| comparator_offset_drift | offset change of each sample from 27 C to 0 and 70 C | 0.75 mV | 0.9 mV | tt | extracted comparator | same run |
 | pulse_width | PULSE width, longest | 50.4 ns | 60 ns | ss_cold | extracted one-shot | `signoff run signoff/oneshot.toml` |
 | pulse_width_min | PULSE width, shortest | 34.3 ns | 30 ns (min) | ff_hot | extracted one-shot | same run |
 | function_macro | function on the drawn channel macro | 0.88% | 5% | ss_cold | extracted macro | `signoff run signoff/channel.toml` |
@@ -104,7 +106,16 @@ schematic), as the table below shows.
 The plan asks for 4 sigma at both cap corners with room for a 0.5% spread of a shared reference copy. The
 DAC of 46 fixed and 58 reference units gave 4.0 and 5.1 sigma with the earlier comparator, but the
 comparator resized for its delay budget has short load devices whose offset widens the spread, so both
-corners fall short and stand in `signoff/pending`.
+corners fall short and stand in `signoff/pending`. The comparator's offset is 6.9 to 7.1 mV sigma on its
+extraction (row comparator_offset, listed). A resize with a 48 um^2 input pair and a long load pair met
+1.3 mV and held 5.2 and 5.6 sigma at the cap corners, but the pair's charge on CINT made the rate move 1.7%
+for 50 mV of VDD and 2 to 3% over temperature, so it was withdrawn (design failures 34 to 40).
+
+The drift of trimmed instances is recorded by `make trimmed-drift`: 30 seeded samples at tt (schematic),
+each trimmed at ratio 1 and 10 nA at 27 C and run at 0 and 70 C. All 30 completed, with trim codes 6 to 18,
+drifts of -0.42 to +0.47% at 0 C and -0.64 to +0.57% at 70 C, and a worst of 0.64% (sample 8, code 9),
+beside the 0.29% of the nominal instance in the temperature row. The channel decks start their operating
+point with gmin stepping, which every seeded draw needs at some temperature (design failure 36).
 
 The core is drawn by `layout/core.py` as one common-centroid block, shown below (517.5 x 215.2 um). The MIM
 capacitors sit along the bottom edge, the trim DAC's 135 unit rows and their cascodes above them, the three
@@ -140,7 +151,8 @@ by side. `make layout` builds the GDS of the core, the integrator, the comparato
 channel macro with the KLayout Python module (`$PYTHON_EXE`), and `make extract` runs `signoff extract`
 on each and merges the parallel fingers and units of Magic's netlists into m-instances
 (`build/extracted/*_merged.spice`; the macro's 488 MOS devices become 117 instances), which the channel
-configurations simulate. Records too long for CI are `make mismatch-corners` and `make crossed-benches`
+configurations simulate. Records too long for CI are `make mismatch-corners` (with the trim span's headroom), `make
+trimmed-drift` (30 seeded samples trimmed at 27 C and run at 0 and 70 C) and `make crossed-benches`
 (the trimmed grid, every loop's margin and the core alone at the 13 crossed corners). The design-review
 runs are `make review-r1`, `make review-r2`, `make review-r3` and `make review-loop` (the loop, mirror and
 leakage terms of the trimmed grid). `make review-budgets` runs the comparator's delay and power and the
