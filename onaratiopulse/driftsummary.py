@@ -24,7 +24,7 @@ CODES = range(32)
 
 
 class SummaryError(ValueError):
-    """A run folder that holds no trimmed_drift run at all."""
+    """A run folder with no run of the bench, or too few samples to summarise."""
 
 
 @dataclass

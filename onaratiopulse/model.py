@@ -11,8 +11,9 @@
 Td is the detection delay and the reset pulse.  Its qx / Iout part is a
 charge per period: the comparator's overdrive on the ramp, which the ramp
 must deliver past VTH, less the charge that the comparator's input takes
-from CINT while it settles after each reset.  G is the translinear loop's departure from the ideal ratio,
-tabulated over (I_A, I_B) and interpolated in log current.
+from CINT while it settles after each reset.  G is the translinear loop's
+departure from the ideal ratio, tabulated over (I_A, I_B) and interpolated
+in log current.
 
 The relative output current noise has a flicker and a shot part,
 
