@@ -82,7 +82,11 @@ with its cathode on VREF and its anode on PDA or PDB.
 
 The levels below are what the pins need from the chip around the channel.
 They come from ``make pin-levels`` (the channel's schematic, trim code 14, at
-the three corners), and the sources are those that every testbench uses.
+the three corners), and the sources are those that every testbench uses. The
+drawn channel's IREF input sits lower, and its anodes closer to VREF, than the
+table gives, because the layout splits the wide devices of the trim DAC and the
+input mirrors into narrower fingers, and the kit's model gives narrower
+fingers less current for the same total width.
 
 .. list-table::
    :header-rows: 1
@@ -128,9 +132,10 @@ The benches drive VREF from 0.9 V through 1 kOhm with 100 nF at the pin, and
 that decoupling is assumed. CINT's reset takes its 0.5 pC from the capacitor,
 not from the source. IREF is fed from a clean 1.2 V node with 2 pF and 10 GOhm
 at the pin, and its input voltage moves by less than 0.1 mV from 2 to 100 nA
-of photocurrent. The anodes stay at least 0.12 V below VREF at 100 nA and
-ss_cold, so the photodiodes are always reverse biased. Each TRIM pin is tied to
-VDD or VSS through 1 kOhm and draws no static current.
+of photocurrent. In the schematic the anodes stay at least 0.12 V below VREF
+at 100 nA and ss_cold, so the photodiodes are reverse biased. The drawn channel
+keeps less than 0.12 V there. Each TRIM pin is tied to VDD or VSS through
+1 kOhm and draws no static current.
 
 The window counter (``rtl/window_counter.sv``) has the ports below.
 
