@@ -7,7 +7,7 @@ SIGNOFF    ?= signoff
 CONFIGS    := onaratiopulse crossed core integrator comparator oneshot channel
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup run test pytest signoff pending $(CONFIGS:%=signoff-%) layout layout-plot extract leaves flow flow-plot mismatch-corners \
+.PHONY: setup run test pytest signoff pending $(CONFIGS:%=signoff-%) layout layout-plot latchup extract leaves flow flow-plot mismatch-corners \
         crossed-benches mismatch-tt trimmed-drift datasheet-runs model-records datasheet-plots characteristics counter cosim review-r1 \
         review-r2 review-r3 review-loop pin-levels review-budgets clean
 
@@ -31,6 +31,11 @@ layout: $(DRAWN:%=build/layout/%.gds) build/layout/channel.gds
 # Bytecode stays out of the kit's tree.
 build/layout/%.gds: layout/%.py layout/drawing.py
 	PYTHONDONTWRITEBYTECODE=1 $(PYTHON_EXE) layout/$*.py
+
+# The kit's latch-up rule LU.b on every part of the N+ Activ, which the kit's
+# deck judges shape by shape (layout/latchup.py)
+latchup: layout
+	$(PYTHON_EXE) layout/latchup.py $(DRAWN:%=build/layout/%.gds) build/layout/channel.gds
 
 layout-plot: build/layout/core.gds build/layout/channel.gds
 	PYTHONDONTWRITEBYTECODE=1 $(PYTHON_EXE) layout/plot_core.py
@@ -83,6 +88,8 @@ CORES_channel       := 3
 
 test: setup extract
 	@status=0; \
+	echo "==== latch-up, every part of N+ Activ (LU.b)"; \
+	$(MAKE) --no-print-directory latchup || status=1; \
 	$(MAKE) --no-print-directory -k -j $(words $(CONFIGS)) --output-sync=target \
 	    $(CONFIGS:%=signoff-%) || status=1; \
 	$(MAKE) --no-print-directory pending; \

@@ -48,7 +48,10 @@ def core_dc():
 
     Each column of the table is one DC sweep of I_A in SWEEP_STEP steps, which
     passes through every table current and costs far less than one operating
-    point per entry.
+    point per entry. Like every deck of this bench, it starts its operating
+    points with gmin stepping (channelsim.START): at ss_cold, plain Newton and
+    its fallbacks find no operating point at code 20 and at the table's
+    lowest currents, where gmin stepping alone finds the same values.
     """
     currents, pairs = table_points()
     steps = ["op", "rusage time"]
@@ -62,6 +65,7 @@ def core_dc():
     body = f"""
 .include "{CORE_TB}"
 .param ia=10n ib=10n code={CODE} vcint={MID}
+{channelsim.START}
 .control
 {chr(10).join(steps)}
 .endc
@@ -101,6 +105,7 @@ VREFSRC  vref_src  0  {{vref}}
 XDUT     vdd vss vref iref pda pdb trim4 trim3 trim2 trim1 trim0 pulse channel
 CPULSE   pulse   vss  50f
 VFORCE   xdut.cint  0  dc {vref} ac 1
+{channelsim.START}
 .control
 op
 {echo("vth", "v(xdut.vth)")}
@@ -213,6 +218,7 @@ HSENSE   nsense    0  VCINT  1
 RSENSE   nsense    0  1G
 VNOISEIN noise_in  0  dc 0 ac 1
 RNOISEIN noise_in  0  1k
+{channelsim.START}
 .control
 op
 {echo("iout", "-i(vcint)")}

@@ -224,7 +224,7 @@ The table below holds every row of the specification and the project's own
 rows, with the least, typical (tt) and greatest value over the corners at
 which each was measured. For the mismatch rows the range is over the 30
 samples and the typical value is their mean. Values come from one
-``make test`` run on a clean clone (``.ci/run``, 32 min on 8 cores). Every
+``make test`` run on a clean clone (``.ci/run`` on 8 cores). Every
 block is simulated from its drawn layout, extracted with capacitance only:
 the channel configurations use the four blocks' extractions with the
 estimated loads of the nets between them, and ``function_macro`` the
@@ -257,9 +257,9 @@ The following figures come from the same run (channel and model benches).
      - 7
      -
    * - Model against transistors, ratios 0.25 and 4
-     - 0.22
      - 0.19
-     - 0.38
+     - 0.17
+     - 0.33
      - %
 
 The temperature row above is the nominal instance. Trimmed instances drift
@@ -477,8 +477,9 @@ stands in for the RC spread between them.
 8. Layout
 ---------
 
-The channel is one macro of 584 x 307 um (179 540 um^2), drawn by
-``layout/channel.py`` from the four blocks below, clean in the kit's DRC deck
+The channel is one macro of 584 x 317 um (185 210 um^2), drawn by
+``layout/channel.py`` from the four blocks below, clean in the kit's DRC deck,
+within the kit's latch-up rule LU.b taken part by part (``make latchup``)
 and matched by LVS against the channel without wire loads. The core lies
 along the bottom. The integrator stands over the core's CINT pin with the
 comparator, mirrored, under its VTH pin, so CINT and VTH run straight and
@@ -502,10 +503,10 @@ clean in DRC and matched by LVS on its own. The table gives their sizes.
      - Area
      - Matching
    * - core
-     - 517.5 x 215.2 um
-     - 111 360 um^2
+     - 517.5 x 224.9 um
+     - 116 380 um^2
      - translinear quad ABBA over BAAB, mirrors interdigitated, DAC units
-       centred on the array
+       centred on the array in three equal gate sheets between tie strips
    * - integrator
      - 105.2 x 42.5 um
      - 4 473 um^2

@@ -13,7 +13,8 @@ by hand against the specification. Later reviews added the cases below R9:
 S, D and V from the first cut, F from the review of the first cut, L from the
 review of the plan for layout, model and logic, P and Q from the review of the
 landed channel and of the plan for drawing it, W from the sign-off run of the
-drawn channel, and O from the review of the plan for the comparator's offset.
+drawn channel, O from the review of the plan for the comparator's offset, and
+U from a run of the kit's latch-up rule on every part of the drawn core.
 The table gives each finding's
 failing case, its severity, the fix or the reason for none, the test or run
 that covers it and its result. Unless a row says otherwise, results come from
@@ -298,7 +299,7 @@ layout, extracted with capacitance only.
        switch and the wire loads attached, averaged over the ramp. The
        core's output alone adds 20.2 fF (model bench, tt).
      - row model at every corner
-     - met: 0.25% worst (ff_hot), C_CINT 1.678 pF at tt
+     - met: 0.33% worst (ff_hot), C_CINT 1.690 pF at tt
    * - C1
      - The corners were closed at three locked corners only.
      - medium
@@ -320,7 +321,7 @@ layout, extracted with capacitance only.
      - rows ratio and core_tracking at every corner; ratio_crossed and
        ``make crossed-benches``; ``make review-loop``
      - Core alone 0.28% at ff_hot (1.81% before), 0.76% tt, 1.04% ss_cold;
-       grid 1.34% tt, 1.50% ss_cold, 1.44% ff_hot (2.15% at ff_hot
+       grid 1.35% tt, 1.50% ss_cold, 1.44% ff_hot (2.15% at ff_hot
        before). The 1.5% aim holds at the locked corners and misses at five
        crossings, worst 1.76% at sf 1.26 V 70 C (section 2), listed.
    * - P2
@@ -371,7 +372,7 @@ layout, extracted with capacitance only.
        (``extracted``). The block configurations simulate Magic's netlist
        of their small blocks directly.
      - ``cpu_s`` of every bench; function on the macro at tt
-     - Merged: core 431 MOS as 91 instances, comparator 55 as 15, macro 490
+     - Merged: core 439 MOS as 91 instances, comparator 55 as 15, macro 506
        as 118. Function on the macro took 53.7 s of CPU at tt run alone,
        before its row went in, and 176 to 197 s in CI under full load.
    * - Q4
@@ -481,6 +482,22 @@ layout, extracted with capacitance only.
      - row comparator_offset_drift; ``make trimmed-drift``
      - row comparator_offset_drift met on the drawn comparator; ``make
        trimmed-drift`` 0.64% worst (W2)
+   * - U1
+     - The kit's KLayout deck judges LU.b shape by shape, passing an N+
+       shape when any part of it lies within 20 um of a substrate tie. Taken
+       part by part, 328 parts of the core's N+ Activ (the middles of the
+       DAC's 200 um units and cascodes, the long mirror and bias fingers)
+       lay beyond 20 um, in the core and in the macro alike.
+     - high
+     - The DAC column is three gate sheets of 49 rows, each between two tie
+       strips that run its whole length; the column ties span their
+       column; each mirror's first column ends with a tie (design failure
+       41).
+     - ``make latchup`` in ``make test`` (``layout/latchup.py`` on every
+       drawn block and the macro); unit tests in ``tests/test_latchup.py``;
+       fault ``dac_one_sheet`` of ``signoff/core.toml``
+     - 0 parts beyond 20 um in every block and the macro; the fault is
+       caught
 
 2. Crossed corners
 ------------------
@@ -492,12 +509,11 @@ the tracking error at code 15 (``function``), the trimmed error over the
 eight-point grid with the code chosen (``channel``), the lowest phase margin of
 the eight loops (``stability``) and the core's own tracking (``core_dc``).
 Limits are 5%, 5%, 45 degrees and 3%. The function figures come from the
-sign-off run of ``signoff/crossed.toml``, the channel figures from ``signoff
-sim signoff/crossed.toml channel`` at every crossing with the final blocks,
-and stability and core_dc from ``signoff sim signoff/crossed.toml stability
-core_dc`` after the core's last change. Every channel figure is on the
-extracted blocks, core_dc on the extracted core, and stability on every
-block's schematic.
+sign-off run of ``signoff/crossed.toml``, and the channel, stability and
+core_dc figures from one run of ``make crossed-benches`` (``signoff sim
+signoff/crossed.toml channel stability core_dc`` at every crossing), both on
+the blocks as drawn now. Every channel figure is on the extracted blocks,
+core_dc on the extracted core, and stability on every block's schematic.
 
 .. list-table::
    :header-rows: 1
@@ -510,7 +526,7 @@ block's schematic.
      - core_dc
    * - ss, 1.26 V, 0 C
      - 0.84%
-     - 1.66% (13)
+     - 1.67% (13)
      - 54.2 deg
      - 1.04%
    * - ff, 1.14 V, 70 C
@@ -525,7 +541,7 @@ block's schematic.
      - 1.02%
    * - sf, 1.26 V, 0 C
      - 0.75%
-     - 1.42% (13)
+     - 1.43% (13)
      - 55.6 deg
      - 1.02%
    * - sf, 1.14 V, 70 C
@@ -540,7 +556,7 @@ block's schematic.
      - 1.62%
    * - fs, 1.14 V, 0 C
      - 0.73%
-     - 1.58% (13)
+     - 1.59% (13)
      - 59.8 deg
      - 1.00%
    * - fs, 1.26 V, 0 C

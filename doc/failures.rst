@@ -728,3 +728,44 @@ Fix
    VDD and temperature, for example by biasing the comparator from a
    supply-independent current and holding its drains, before it is tried
    again.
+
+41. Latch-up rule LU.b along the long gates of the core
+--------------------------------------------------------
+
+Failure
+   Taken part by part, 328 parts of the core's N+ Activ lay more than 20 um
+   from a substrate tie: the middles of the trim DAC's 200 um units and
+   cascodes, the 40 and 80 um fingers of the three mirror groups and of the
+   bias group, and the top fingers of each mirror's first column. The kit's
+   KLayout deck passed the core, because it accepts a whole N+ shape when any
+   part of it is within reach.
+
+Cause
+   Ties stood only at the ends of the DAC rows and as 1 um squares at one
+   side of each column, and the long gates run away from them.
+
+Fix
+   The DAC column is cut into three gate sheets of 49 rows, each between two
+   tie strips that run its whole length, the column ties span the column's
+   width, and each mirror's first column ends with a tie. ``make latchup``
+   (``layout/latchup.py``) applies the rule to every part of every drawn block
+   and the macro in ``make test``, and finds no part beyond 20 um.
+
+42. Model bench's operating point lost at ss_cold
+-------------------------------------------------
+
+Failure
+   With the core drawn in three DAC sheets, the model bench's DC deck on the
+   extracted core found no operating point at ss_cold for trim code 20, nor
+   at the table's lowest currents ('trouble with dparea-instance d.xpda.d1'),
+   and row model gave no value there.
+
+Cause
+   The same as design failure 36: plain Newton runs first from the all-zero
+   guess, and after its failed pass every fallback ended in NaN.
+
+Fix
+   Every deck of the model bench starts with gmin stepping (``.option
+   noopiter``), as the channel decks do. At every code that solved before,
+   the core's output is the same to five or six digits, and the DC deck ran
+   in 25 s instead of 221 s (the two side by side on an idle machine).

@@ -114,7 +114,10 @@ DAC_UNITS = dac_order(DAC_COUNTS)
 DAC_UNIT = (0.3, 200.0)                    # XR, XFX, XB0 to XB4
 DAC_CASCODE = (0.15, 200.0)                # XCR, XCF, XC0 to XC4
 DAC_DRAIN = {"R": "IREF", "F": "SUM", "0": "K0", "1": "K1", "2": "K2", "3": "K3", "4": "K4"}
-DAC_DUMMIES = 2                            # rows at each end
+DAC_DUMMIES = 2                            # rows at each end of a gate sheet
+DAC_SHEETS = 3                             # sheets of 49 rows (29.1 um): every unit within 15.3 um of a tie
+TIE_STRIP = 0.6                            # substrate tie strip below and above each sheet
+TIE_CLEAR = 0.75                           # sheet's outer rows to a tie strip: poly, contacts and bar fit
 
 # MIM capacitors, left to right
 #           name      side   top     bottom
@@ -137,10 +140,13 @@ CAPS = """
 # its rows upwards. tap is a substrate or well tie, ~NAME a dummy of NAME's
 # finger with every terminal on the column's dummy net, | a break between wells.
 # A region's guard runs a VSS strap on each side of that net's strap.
+# A substrate tie spans its column, and every nMOS finger lies within the
+# 20 um of the latch-up rule LU.b from a tie below or above it: the mirror's
+# first column ends with a tie above its XL fingers for that.
 
 MIRROR_PLAN = [
     ("straps", "VSS G", {}),
-    ("column", "tap ~XM1 XM1 XM2 XM2 XM1 ~XM1 tap XD XS XL XL", {"dummy": "VSS"}),
+    ("column", "tap ~XM1 XM1 XM2 XM2 XM1 ~XM1 tap XD XS XL XL tap", {"dummy": "VSS"}),
     ("straps", "G D1 D2 VCN VSS", {}),
     ("column", "tap ~XC1 XC1 XC2 XC2 XC1 ~XC1 tap XF", {"dummy": "VSS"}),
     ("straps", "IN OUT VREF", {"guard": "OUT"}),
@@ -381,7 +387,12 @@ def draw_column(rows, options, devices, counts, x, width, y0, left, right, renam
             net = rename(token.split(":")[1]) if ":" in token else ("VDD" if well else "VSS")
             on_left = net in left.x
             at = x if on_left else x + width - 1.0
-            place("ntap1" if well else "ptap1", at, y, w="1u", l="1u")
+            if well:
+                place("ntap1", at, y, w="1u", l="1u")
+            else:
+                # across the column, so that every part of a long finger lies
+                # within the 20 um of LU.b from a tie below or above it
+                place("ptap1", x, y, w=microns(snap(width)), l="1u")
             (to_left if on_left else to_right)(left if on_left else right, net, at + 0.5, y + 0.5)
             extents.setdefault(segment, [y, y + 1.0, 0.0])[1] = y + 1.0
             continue
@@ -536,6 +547,25 @@ def draw_quad(x0, y0, region):
 # ==============================================================================
 # Trim DAC unit array
 # ==============================================================================
+def dac_sheets(y0):
+    """Rows of every gate sheet, bottom to top, as (y, letter), None for a dummy.
+
+    The units are 200 um long, so ties at the ends of the rows alone leave
+    their middles far beyond the 20 um that the kit's latch-up rule LU.b
+    allows. The column is cut into sheets of equal size, each between two
+    full-length tie strips; equal sheets keep the unit order centred."""
+    size, rest = divmod(len(DAC_UNITS), DAC_SHEETS)
+    if rest:
+        raise ValueError(f"{len(DAC_UNITS)} units do not split into {DAC_SHEETS} equal sheets")
+    sheets, y = [], y0 + TIE_STRIP + TIE_CLEAR
+    for index in range(DAC_SHEETS):
+        letters = [None] * DAC_DUMMIES + list(DAC_UNITS[index * size:(index + 1) * size]) + [None] * DAC_DUMMIES
+        rows = [(y + i * PITCH, letter) for i, letter in enumerate(letters)]
+        sheets.append(rows)
+        y = rows[-1][0] + DAC_UNIT[0] + 2 * TIE_CLEAR + TIE_STRIP
+    return sheets
+
+
 def draw_dac(x0, y0):
     """Unit column, branch straps, cascode column and drain straps, and the array's width and height."""
     unit_w, unit_l = DAC_UNIT
@@ -545,17 +575,15 @@ def draw_dac(x0, y0):
     cascode_x = branch_x["4"] + 0.9
     drain_x = {letter: cascode_x + cascode_l + 1.34 + i * PITCH for i, letter in enumerate(DAC_DRAIN)}
     right_tap = drain_x["4"] + 0.9
-    rows = [y0 + 1.2 + i * PITCH for i in range(len(DAC_UNITS) + 2 * DAC_DUMMIES)]
-    low, high = rows[0], rows[-1]
+    sheets = dac_sheets(y0)
+    gate_x = {"VGI": unit_x + unit_l + 0.3, "VCN": cascode_x + 120.0}
 
     # units and their cascodes, middle node to the branch strap
     spans = {}
-    for index, y in enumerate(rows):
+    for y, letter in (row for rows in sheets for row in rows):
         unit = Finger("nmos", unit_w, unit_l, unit_x, y)
         cascode = Finger("nmos", cascode_w, cascode_l, cascode_x, y)
-        position = index - DAC_DUMMIES
-        if 0 <= position < len(DAC_UNITS):
-            letter = DAC_UNITS[position]
+        if letter:
             horizontal("Metal1", unit.right - 0.08, cascode.left + 0.08, unit.middle)
             if letter in branch_x:
                 via(branch_x[letter], unit.middle, 1, 2)
@@ -566,23 +594,44 @@ def draw_dac(x0, y0):
     # gate sheets with contact bars at both ends
     # The dummies sit under the same sheet, so their sources and drains go to
     # its bar as well. Shorted that way, they carry no current.
-    for column_x, (w, l), offset in ((unit_x, DAC_UNIT, 0.34), (cascode_x, DAC_CASCODE, 0.37)):
-        start = column_x + offset
-        box("GatPoly", start, low - 0.37, start + l, high + 0.3 + 0.37)
-        for edge, sign in ((low, -1), (high + 0.3, 1)):
-            for k in range(20):
-                centre = start + 0.5 + k * (l - 1.0) / 19
-                box("Cont", centre - 0.08, edge + sign * 0.14, centre + 0.08, edge + sign * 0.30)
-            line = edge + sign * 0.22
-            box("Metal1", column_x + 0.07, line - 0.15, column_x + l + (0.67 if w < 0.3 else 0.61), line + 0.15)
-        for strip in (column_x + 0.15, column_x + l + (0.59 if w < 0.3 else 0.53)):
-            vertical("Metal1", strip, low - 0.22, rows[DAC_DUMMIES - 1] + 0.3, 0.16)
-            vertical("Metal1", strip, rows[-DAC_DUMMIES], high + 0.3 + 0.22, 0.16)
+    bars = []
+    for rows in sheets:
+        ys = [y for y, _ in rows]
+        low, high = ys[0], ys[-1]
+        for column_x, (w, l), offset in ((unit_x, DAC_UNIT, 0.34), (cascode_x, DAC_CASCODE, 0.37)):
+            start = column_x + offset
+            box("GatPoly", start, low - 0.37, start + l, high + 0.3 + 0.37)
+            for edge, sign in ((low, -1), (high + 0.3, 1)):
+                for k in range(20):
+                    centre = start + 0.5 + k * (l - 1.0) / 19
+                    box("Cont", centre - 0.08, edge + sign * 0.14, centre + 0.08, edge + sign * 0.30)
+                line = edge + sign * 0.22
+                box("Metal1", column_x + 0.07, line - 0.15, column_x + l + (0.67 if w < 0.3 else 0.61), line + 0.15)
+                bars.append(line)
+            for strip in (column_x + 0.15, column_x + l + (0.59 if w < 0.3 else 0.53)):
+                vertical("Metal1", strip, low - 0.22, ys[DAC_DUMMIES - 1] + 0.3, 0.16)
+                vertical("Metal1", strip, ys[-DAC_DUMMIES], high + 0.3 + 0.22, 0.16)
 
-    # sources and substrate ties
-    box("Metal1", x0 + 0.08, rows[DAC_DUMMIES], unit_x + 0.23, rows[-DAC_DUMMIES - 1] + unit_w)
+        # sources to the left tie
+        box("Metal1", x0 + 0.08, ys[DAC_DUMMIES], unit_x + 0.23, ys[-DAC_DUMMIES - 1] + unit_w)
+
+    # the sheets of each column joined on Metal2, which the riser continues
+    for x in gate_x.values():
+        for line in set(bars):
+            via(x, line, 1, 2)
+        vertical("Metal2", x, min(bars) - WIRE / 2, max(bars) + WIRE / 2)
+
+    # substrate ties: a column at each side and a full-length strip below and
+    # above every sheet, joined to the columns on Metal1
+    strips = [rows[0][0] - TIE_CLEAR - TIE_STRIP for rows in sheets]
+    strips.append(sheets[-1][-1][0] + unit_w + TIE_CLEAR)
+    foot, head = strips[0], strips[-1] + TIE_STRIP
     for tap in (x0, right_tap):
-        place("ptap1", tap, low - 0.5, w="1u", l=microns(snap(high + 1.0 - low)))
+        place("ptap1", tap, foot, w="1u", l=microns(snap(head - foot)))
+    for y in strips:
+        place("ptap1", x0 + 1.0, y, w=microns(snap(right_tap - x0 - 1.0)), l=microns(TIE_STRIP))
+        for tap in (x0, right_tap):
+            horizontal("Metal1", tap + 0.5, tap + 0.5 + (1.0 if tap == x0 else -1.0), y + TIE_STRIP / 2, 0.26)
 
     # branch straps
     for letter, ys in spans.items():
@@ -590,13 +639,14 @@ def draw_dac(x0, y0):
             vertical("Metal2", branch_x[letter], min(ys) - WIRE / 2, max(ys) + WIRE / 2)
 
     # risers to the channel
+    top_bar = max(bars)
     for letter, ys in spans.items():
         risers.append((DAC_DRAIN[letter], drain_x[letter], min(ys), "Metal2"))
-    risers.append(("VGI", unit_x + unit_l + 0.3, high + 0.3 + 0.22, "Metal2"))
-    risers.append(("VCN", cascode_x + 120.0, high + 0.3 + 0.22, "Metal2"))
-    risers.append(("VSS", x0 + 0.5, high, "Metal2"))
-    risers.append(("VSS", right_tap + 0.5, high, "Metal2"))
-    return right_tap + 1.0 - x0, high + 1.5 - y0
+    risers.append(("VGI", gate_x["VGI"], top_bar, "Metal2"))
+    risers.append(("VCN", gate_x["VCN"], top_bar, "Metal2"))
+    risers.append(("VSS", x0 + 0.5, head - 0.5, "Metal2"))
+    risers.append(("VSS", right_tap + 0.5, head - 0.5, "Metal2"))
+    return right_tap + 1.0 - x0, head + 1.0 - y0
 
 
 # ==============================================================================

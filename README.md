@@ -40,7 +40,7 @@ and a self-timed one-shot resets the capacitor and emits one PULSE.
 ## 2. Results
 
 The table below gives each row with the sign-off run that measured it. Figures come from one run of
-`make test` on a clean clone (`.ci/run`, 32 min on 8 cores), which ended SIGNOFF PASS for six of the seven
+`make test` on a clean clone (`.ci/run` on 8 cores), which ended SIGNOFF PASS for six of the seven
 configurations and SIGNOFF OPEN for the comparator, whose offset row is listed. Every block (core, integrator, comparator, one-shot) is simulated from its drawn layout,
 extracted with capacitance only, and the channel macro's own extraction carries `function_macro`. Rows
 whose limit is the specification's are locked; supply_step, the crossed rows and the block and macro rows
@@ -60,7 +60,7 @@ are the project's own. Plan budgets that are still missed are listed, with their
 | noise | relative output current noise, 0.5 to 10 Hz, .noise estimate | -68.2 dB | -60 dB | ss_cold | extracted blocks | same run (noise) |
 | power | I_A = I_B = 100 nA | 3.20 uW | 7 uW | tt | extracted blocks | same run (power) |
 | stability | lowest phase margin, eight loops, six grid corners | 56.6 deg | 45 deg | ss_cold | schematic | same run (stability) |
-| startup | settling after power-up | 1.11 ms | 2 ms | tt | extracted blocks | same run (startup) |
+| startup | settling after power-up | 1.15 ms | 2 ms | ss_cold | extracted blocks | same run (startup) |
 | supply_step | worst period after 50 mV VDD steps, r = 1, 2 nA | 0.23% | 0.5% | ff_hot | extracted blocks | same run (supply_step) |
 | ratio_stretch | grid error held to 2.5% (stretch) | 1.50% | 2.5% | ss_cold | extracted blocks | same run (channel) |
 | low_light | ratio 1 at 500 pA, 0 to 40 C (stretch) | 0.23% | 5% | tt | extracted blocks | same run (temperature) |
@@ -85,7 +85,8 @@ are the project's own. Plan budgets that are still missed are listed, with their
 | long_run | six periods at 15 and 50 nA | 0.82% | 5% | sf 1.14 V 70 C, res wcs, cap bcs | extracted blocks | same run (long_run) |
 | stability_crossed | lowest phase margin, eight loops, six grid corners | 54.2 deg | 45 deg | ss 1.26 V 0 C | schematic | same run (stability) |
 | DRC, LVS | kit DRC deck, Magic and netgen, every drawn block and the macro | 0 errors, match | | | layout | every run of a drawn block or the macro |
-| areas | core, integrator, comparator, one-shot; channel macro | 111 360, 4 473, 796, 1 943; 179 540 um^2 | | | layout | the same runs (lvs) |
+| latch-up | kit rule LU.b on every part of N+ Activ, every drawn block and the macro | 0 parts beyond 20 um | | | layout | `make latchup`, in `make test` |
+| areas | core, integrator, comparator, one-shot; channel macro | 116 380, 4 473, 796, 1 943; 185 210 um^2 | | | layout | the same runs (lvs) |
 
 The stability row runs on the schematic of every drawn block, because the loops are opened at named
 schematic devices, and the mismatch rows run on the schematic, as the specification defines them. The dead
@@ -115,15 +116,19 @@ The drift of trimmed instances is recorded by `make trimmed-drift`: 30 seeded sa
 each trimmed at ratio 1 and 10 nA at 27 C and run at 0 and 70 C. All 30 completed, with trim codes 6 to 18,
 drifts of -0.42 to +0.47% at 0 C and -0.64 to +0.57% at 70 C, and a worst of 0.64% (sample 8, code 9),
 beside the 0.29% of the nominal instance in the temperature row. The channel decks start their operating
-point with gmin stepping, which every seeded draw needs at some temperature (design failure 36).
+point with gmin stepping, which every seeded draw needs at some temperature (design failure 36), and so do
+the model bench's decks, whose DC deck on the extracted core needs it at ss_cold (design failure 42).
 
-The core is drawn by `layout/core.py` as one common-centroid block, shown below (517.5 x 215.2 um). The MIM
+The core is drawn by `layout/core.py` as one common-centroid block, shown below (517.5 x 224.9 um). The MIM
 capacitors sit along the bottom edge, the trim DAC's 135 unit rows and their cascodes above them, the three
-photocurrent mirrors and the translinear quad along the top, and the bias devices at the right.
+photocurrent mirrors and the translinear quad along the top, and the bias devices at the right. The DAC's
+rows form three gate sheets of 49 rows, each between two substrate tie strips that run its whole length, and
+the ties of the mirror and bias columns span their columns, so every part of the nMOS active lies within
+the 20 um of the kit's latch-up rule LU.b.
 
 ![drawn core](doc/core_layout.png)
 
-The channel is assembled by `layout/channel.py` as one macro of 584 x 307 um (179 540 um^2), shown below.
+The channel is assembled by `layout/channel.py` as one macro of 584 x 317 um (185 210 um^2), shown below.
 The integrator stands over the core's CINT pin with the comparator, mirrored, under its VTH pin, so CINT
 and VTH run straight and short and cross no other net. The one-shot sits at the right beyond the Metal4
 trunks that bring VDD, VSS, VREF and IBS up from the core, and TRIP, RSTB and PULSE leave it upwards.
@@ -144,13 +149,15 @@ Two commands do all the set-up on a fresh clone:
 | command     | what it does |
 |-------------|--------------|
 | `make run`  | installs the Python packages, draws and extracts every block and the macro, then simulates the whole channel at typical and prints the rate at ratios 0.25, 1 and 4 |
-| `make test` | installs the Python packages, draws and extracts every block and the macro, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and runs the unit tests |
+| `make test` | installs the Python packages, draws and extracts every block and the macro, checks their latch-up ties (`make latchup`), runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and runs the unit tests |
 
 `.ci/run` installs the system packages and calls `make test`, which runs the seven configurations side
 by side. `make layout` builds the GDS of the core, the integrator, the comparator, the one-shot and the
-channel macro with the KLayout Python module (`$PYTHON_EXE`), and `make extract` runs `signoff extract`
+channel macro with the KLayout Python module (`$PYTHON_EXE`). `make latchup`, which `make test` runs first,
+applies the kit's latch-up rule LU.b to every part of their N+ Activ, where the kit's deck judges whole
+shapes, and fails if any part lies more than 20 um from a substrate tie. `make extract` runs `signoff extract`
 on each and merges the parallel fingers and units of Magic's netlists into m-instances
-(`build/extracted/*_merged.spice`; the macro's 488 MOS devices become 117 instances), which the channel
+(`build/extracted/*_merged.spice`; the macro's 506 MOS devices become 118 instances), which the channel
 configurations simulate. Records too long for CI are `make mismatch-corners` (with the trim span's headroom), `make
 trimmed-drift` (30 seeded samples trimmed at 27 C and run at 0 and 70 C) and `make crossed-benches`
 (the trimmed grid, every loop's margin and the core alone at the 13 crossed corners). The design-review
@@ -184,7 +191,7 @@ The files are arranged as follows.
 |-----------------|----------|
 | `spice/`        | one subcircuit per block, the `core` and `channel` levels, and the channel with estimated wire loads |
 | `rtl/`          | the window counter |
-| `layout/`       | one layout script per drawn block, the channel macro, their shared drawing helpers and the picture generators |
+| `layout/`       | one layout script per drawn block, the channel macro, their shared drawing helpers, the latch-up check and the picture generators |
 | `flow/`         | the window counter's flow settings, constraints, timing script and picture generator |
 | `benches/`      | ngspice decks and command benches, one per sign-off figure |
 | `onaratiopulse/`| the pulse-rate estimator, the model and its records, the loop-gain probe and the code shared by the benches |
