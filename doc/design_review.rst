@@ -484,10 +484,11 @@ layout, extracted with capacitance only.
        trimmed-drift`` 0.64% worst (W2)
    * - U1
      - The kit's KLayout deck judges LU.b shape by shape, passing an N+
-       shape when any part of it lies within 20 um of a substrate tie. Taken
-       part by part, 328 parts of the core's N+ Activ (the middles of the
-       DAC's 200 um units and cascodes, the long mirror and bias fingers)
-       lay beyond 20 um, in the core and in the macro alike.
+       shape when any part of it lies within 20 um of a substrate tie.
+       Taken part by part (``make latchup`` on that layout), 328 parts of
+       the core's N+ Activ (the middles of the DAC's 200 um units and
+       cascodes, the long mirror and bias fingers) lay beyond 20 um, in the
+       core and in the macro alike.
      - high
      - The DAC column is three gate sheets of 49 rows, each between two tie
        strips that run its whole length; the column ties span their

@@ -733,8 +733,8 @@ Fix
 --------------------------------------------------------
 
 Failure
-   Taken part by part, 328 parts of the core's N+ Activ lay more than 20 um
-   from a substrate tie: the middles of the trim DAC's 200 um units and
+   Taken part by part (``make latchup`` on that layout), 328 parts of the
+   core's N+ Activ lay more than 20 um from a substrate tie: the middles of the trim DAC's 200 um units and
    cascodes, the 40 and 80 um fingers of the three mirror groups and of the
    bias group, and the top fingers of each mirror's first column. The kit's
    KLayout deck passed the core, because it accepts a whole N+ shape when any

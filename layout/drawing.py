@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 import os
 import sys
+import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -10,7 +11,19 @@ KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "p
 sys.path[:0] = [str(KIT), str(KIT / "pycell4klayout-api" / "source" / "python")]
 
 import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+# The kit's PCell library writes a preprocessed module under a fixed name in
+# the temporary folder and deletes it once imported, so layout scripts that
+# start together delete each other's file. Each import gets a folder of its own.
+_temporary = tempfile.tempdir
+tempfile.tempdir = tempfile.mkdtemp(prefix="sg13g2_pycell_")
+try:
+    import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+finally:
+    for _left in Path(tempfile.tempdir).iterdir():
+        _left.unlink()
+    os.rmdir(tempfile.tempdir)
+    tempfile.tempdir = _temporary
 
 BUILD = ROOT / "build" / "layout"
 
