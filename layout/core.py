@@ -598,6 +598,7 @@ def draw_dac(x0, y0):
     for rows in sheets:
         ys = [y for y, _ in rows]
         low, high = ys[0], ys[-1]
+        bars += [low - 0.22, high + 0.3 + 0.22]
         for column_x, (w, l), offset in ((unit_x, DAC_UNIT, 0.34), (cascode_x, DAC_CASCODE, 0.37)):
             start = column_x + offset
             box("GatPoly", start, low - 0.37, start + l, high + 0.3 + 0.37)
@@ -607,7 +608,6 @@ def draw_dac(x0, y0):
                     box("Cont", centre - 0.08, edge + sign * 0.14, centre + 0.08, edge + sign * 0.30)
                 line = edge + sign * 0.22
                 box("Metal1", column_x + 0.07, line - 0.15, column_x + l + (0.67 if w < 0.3 else 0.61), line + 0.15)
-                bars.append(line)
             for strip in (column_x + 0.15, column_x + l + (0.59 if w < 0.3 else 0.53)):
                 vertical("Metal1", strip, low - 0.22, ys[DAC_DUMMIES - 1] + 0.3, 0.16)
                 vertical("Metal1", strip, ys[-DAC_DUMMIES], high + 0.3 + 0.22, 0.16)
@@ -617,7 +617,7 @@ def draw_dac(x0, y0):
 
     # the sheets of each column joined on Metal2, which the riser continues
     for x in gate_x.values():
-        for line in set(bars):
+        for line in bars:
             via(x, line, 1, 2)
         vertical("Metal2", x, min(bars) - WIRE / 2, max(bars) + WIRE / 2)
 

@@ -2,6 +2,7 @@
 # drawing.py           Kit PCells, wires and vias for the layout scripts
 # ------------------------------------------------------------------------------
 import os
+import shutil
 import sys
 import tempfile
 from pathlib import Path
@@ -20,9 +21,7 @@ tempfile.tempdir = tempfile.mkdtemp(prefix="sg13g2_pycell_")
 try:
     import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 finally:
-    for _left in Path(tempfile.tempdir).iterdir():
-        _left.unlink()
-    os.rmdir(tempfile.tempdir)
+    shutil.rmtree(tempfile.tempdir)
     tempfile.tempdir = _temporary
 
 BUILD = ROOT / "build" / "layout"

@@ -67,8 +67,9 @@ def parts_beyond(path):
     chip = db.Region(cell.bbox())
     digisub = region(layout, cell, DIGISUB)
     pwell = chip - region(layout, cell, PWELL_BLOCK) - region(layout, cell, NWELL) - (digisub - digisub.sized(-1))
-    n_activ = activ - (region(layout, cell, PSD) + region(layout, cell, NSD_BLOCK))
-    ties = (activ & region(layout, cell, PSD)) & pwell
+    p_implant = region(layout, cell, PSD)
+    n_activ = activ - (p_implant + region(layout, cell, NSD_BLOCK))
+    ties = (activ & p_implant) & pwell
     n_fet = n_activ & pwell
 
     left = n_fet - ties.minkowski_sum(reach_polygon(layout.dbu)) if not ties.is_empty() else n_fet
